@@ -1,0 +1,47 @@
+# ---------------------------------------------------------------------------
+# Makefile : builds, tests and benches of wakerx
+# ---------------------------------------------------------------------------
+
+PYTHON   ?= python3
+IVERILOG ?= iverilog
+RTL      := rtl/trim_search.sv rtl/trim_search_cosim.sv
+COSIM    := build/cosim/trim_search build/cosim/trim_search_nowait
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all deps cosim wake pytest signoff test clean
+
+all: cosim
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# logic image that d_cosim loads through ivlng
+cosim: $(COSIM)
+
+build/cosim/trim_search: $(RTL)
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -s trim_search_cosim -o $@ $(RTL)
+
+# One settling slot only, for benches that hold no baseband stage and start
+# from a settled operating point.
+build/cosim/trim_search_nowait: $(RTL)
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -s trim_search_cosim -Ptrim_search_cosim.SETTLE_SLOTS=1 -o $@ $(RTL)
+
+# whole receiver at the typical corner
+wake: deps cosim
+	signoff sim signoff/wakerx.toml wake --corner tt
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "---- signoff/pending"; cat signoff/pending; exit $$status
+
+test: deps cosim pytest signoff
+
+clean:
+	rm -rf build

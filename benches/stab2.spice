@@ -1,0 +1,63 @@
+* ---- stab2.spice : loop gain and phase margin of bbamp2 ----
+* Middlebrook's double injection at the OTA output. The clock is held low,
+* so the switched capacitor sits on xn (XMsw2 on, XMsw1 off). With the clock
+* stopped only the bleed holds the dc point, and gate leakage on xn leaves out
+* near 0.1 V below vcm, which the check below allows.
+
+.include spice/bias.spice
+.include spice/bbamp2.spice
+
+* ---------------------------------------------------------------- supplies and bias
+Vdd    vdd 0 {vdd}
+Iref   vdd iref 10n
+Xbias  iref ib_det ib_amp1 ib_amp2 ib_cmp vcm vdd 0 bias
+XMdet  ib_det ib_det vdd vdd sg13_lv_pmos w=1u l=4u     ; stands in for the detbias sink
+XMcmp  ib_cmp ib_cmp vdd vdd sg13_lv_pmos w=1u l=4u     ; stands in for the comparator sink
+
+* ---------------------------------------------------------------- driving stage
+Vsrc   src 0 {vdd/2}
+Rsrc   src a1 100k                                       ; bench source impedance, bbamp1 is low in band
+XMamp1 ib_amp1 ib_amp1 vdd vdd sg13_lv_pmos w=1u l=4u   ; stands in for the bbamp1 sink
+
+* ---------------------------------------------------------------- stage under test, loop opened
+Vclk   clkg 0 0
+Rclk   clkg clk 1k
+Xfb    a1 nfb xn clk vdd 0 bbamp2_fb
+Xota   vcm xn nota ib_amp2 vdd 0 bbamp2_ota
+Vinj   nfb nota dc 0 ac 1
+Iinj   0 nota dc 0 ac 0
+Cstrong nfb 0 20f                                        ; comparator input until strongarm exists
+
+.option method=gear
+.nodeset v(vcm)={vdd/2} v(xn)={vdd/2} v(nota)={vdd/2} v(nfb)={vdd/2}
+.control
+set num_threads=1
+save v(nota) v(nfb) v(vcm) i(vinj)
+op
+if abs(v(nota) - v(vcm)) > 0.15
+  echo "stab2: operating point off, out - vcm =" $&v(nota) $&v(vcm)
+  quit 1
+end
+ac dec 40 100 100meg
+let tv = -v(nota)/v(nfb)
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 40 100 100meg
+let iy = -i(vinj)
+let ti = (1 - iy)/iy
+let tv2 = ac1.tv
+let t = (tv2*ti - 1)/(tv2 + ti + 2)
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tmag=1 fall=1
+meas ac ph find tph at=fc
+meas ac g0 find tmag at=10k
+if fc > 0
+  let pm = 180 + ph
+  let fc_khz = fc/1e3
+  echo "pm_deg = $&pm"
+  echo "fc_khz = $&fc_khz"
+  echo "loop_gain_10k = $&g0"
+end
+.endc
+.end

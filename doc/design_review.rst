@@ -1,0 +1,121 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst : review findings of the receiver plan and their tests
+.. ---------------------------------------------------------------------------
+
+==================================
+wakerx design review findings
+==================================
+
+1. Findings
+===========
+
+The plan was reviewed before any circuit was drawn, by working concrete
+cases through it at the worst corner. Each finding below gives the failing
+case, its severity, the fix taken in the design, and the test or run that
+covers it. Figures come from the runs named in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The first quiet slot after a mark fires, because the comparator
+       decides 2.5 us after the carrier stops while the detector and an
+       80 kHz low-pass still hold most of the step.
+     - high
+     - The decision edge sits 4.5 us into each slot. bbamp1 closes its loop
+       far above 250 kHz and the band-pass reaches past 100 kHz. The
+       -40 dBm mark sits at 0.1 to 0.2 V at the comparator against a
+       threshold of 10 codes.
+     - ``wake`` prints ``margin_mark_mv`` and ``margin_quiet_mv`` at every
+       corner.
+   * - R2
+     - A pseudo-resistor or biased triode high-pass saturates above a few
+       V_t, so no undershoot pulls a2 down after the mark and the first
+       quiet decision fires.
+     - high
+     - bbamp2's high-pass is a switched capacitor clocked by clk.
+     - ``bbhp`` (bbamp2 alone, 0.3 V, 20 us pulse) prints the undershoot as a
+       share of the plateau at each corner.
+   * - R3
+     - The sign of the chain is undefined. With natural wiring the mark
+       pulls the comparator input down.
+     - high
+     - outp rises and outn falls. outn drives bbamp1's inp, bbamp1 is
+       non-inverting and bbamp2 inverts, so the carrier raises a2 above
+       vcm. dout = 1 is a fire, xp sits under inp, and a higher code raises
+       the trip point.
+     - ``trim`` prints nothing unless trip(63) > trip(0). ``wake`` prints
+       ``a2_mark_mv``. ``sign`` prints the phase from the detector outputs
+       to the comparator inputs at 20 kHz.
+   * - R4
+     - The first-cut ladder window gave small-signal rise times of 1.3 to
+       3.5 us and large-signal ones past 5 us.
+     - high
+     - R_D = 50 kOhm, C_n at most 15 fF, C_L at most 100 fF. Large-signal
+       rise and fall are simulated.
+     - ``rise`` prints t90 at -40 dBm and -50 dBm and the fall at every
+       corner.
+   * - R5
+     - A one-unit replica needs wide ladder devices or 40 to 80 nA per
+       replica.
+     - high
+     - Each replica is a series stack of 100 ladder-sized units at about
+       5 nA.
+     - ``rise`` prints ``gds_ratio``, the ladder device's g_ds at zero V_ds
+       times R_D. ``power`` holds the total.
+   * - R6
+     - One 115 ps maximum step over the whole wake run is 115 CPU-minutes a
+       corner.
+     - high
+     - The fine step follows the carrier only (truncation-error control,
+       no global maximum step). Faults aim at short benches.
+     - Each bench's CPU time is recorded in the design notes.
+   * - R7
+     - At constant current I/g_m of the comparator pair grows 1.19 to 1.25
+       times from 0 to 70 C and leaves under 7 % of the step window.
+     - medium
+     - bias makes a comparator tail current that falls about 25 % from 0 to
+       70 C. The DAC units stay in strong inversion.
+     - ``trim`` at the three corners.
+   * - R8
+     - A 6-bit sum wraps 50 + 20 to 6 and every quiet slot fires with no
+       flag.
+     - medium
+     - The sum is formed in 7 bits, clips at 63 and raises sat.
+     - The Icarus bench ``tb/trim_search_tb.sv`` checks null 50 plus
+       threshold 20 gives 63 with sat. ``offset`` prints the search result.
+   * - R9
+     - rst_n released on the falling edge where dout is sampled, so the
+       simulator's event order picks the start slot.
+     - medium
+     - A two-flop reset synchroniser. The bench releases rst_n mid
+       clock-low and judges only after done.
+     - ``tb/trim_search_tb.sv`` sweeps the release over +-100 ns around a
+       rising edge. ``wake`` checks done before the first judged slot and
+       counts 12 decisions in the judged window.
+   * - C1
+     - The only trim search runs before bbamp2's high-pass and the bias
+       lines have settled, keeps a null taken from a drifting a2, and every
+       quiet slot fires once a2 settles.
+     - high
+     - trim_search waits 64 slots (320 us) after reset before the first
+       trial, longer than 6 time constants of the 40 us high-pass and the
+       charging of the bias lines.
+     - ``ramp`` ramps the supply from 0 V with the clock running, runs the
+       search and judges 8 quiet slots after done.
+   * - C2
+     - A run of four or more marks drops below the threshold within the
+       run, because the 5 kHz high-pass decays by 32 us.
+     - medium
+     - The longest run of carrier the receiver decodes is 3 marks (60 us).
+       The high-pass corner is 4 kHz (40 us), which keeps the last decision
+       of a 60 us run above threshold at the smallest mark and still gives
+       more than 35 % undershoot after a single mark.
+     - ``bbhp`` prints a2 at the last decision of a 60 us run. A whole-
+       receiver case with a 60 us mark is not built (pending).

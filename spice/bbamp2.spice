@@ -1,0 +1,100 @@
+* ---- bbamp2.spice : band-pass baseband stage with switched-capacitor high-pass ----
+* Device junction areas are left at as=0, so the kit computes them from w.
+* The feedback network and the OTA are separate subcircuits, so that the
+* stability bench can open the loop at the OTA output.
+
+.subckt bbamp2 in out vcm clk ib vdd vss
+Xfb   in  out xn  clk vcm ib nb vdd vss  bbamp2_fb
+Xota  vcm xn  out ib  nb  vdd vss        bbamp2_ota
+.ends bbamp2
+
+* ---------------------------------------------------------------- feedback network
+* Inverting stage, out = vcm - (Cin / Cf) in within the band.
+.subckt bbamp2_fb in out xn clk vcm ib nb vdd vss
+XCin   in  xn  cap_cmim w=5.1u  l=5.1u                 ; 40 fF, gain 1.33, load on bbamp1
+XCf    out xn  cap_cmim w=4.4u  l=4.4u                 ; 30 fF feedback
+
+* Switched-capacitor high-pass
+* Csw moves (out - xn) Csw once a period, so tau = Cf / (f Csw), about 40 us.
+* Csw samples out while clk is low and is dumped into xn while clk is high.
+* The dump at the clk rise moves out slightly up at first and then down by
+* the droop step over about 1 us, so the decision sees no early kick down.
+XMsn   out ps  cs  vss sg13_lv_nmos w=0.15u l=0.13u    ; sample gate, NMOS half
+XMsp   out psb cs  vdd sg13_lv_pmos w=0.15u l=0.13u    ; sample gate, PMOS half for a2 high at 1.08 V
+XMdn   xn  pd  cs  vss sg13_lv_nmos w=0.15u l=0.13u    ; dump gate, NMOS half
+XMdp   xn  pdb cs  vdd sg13_lv_pmos w=0.15u l=0.13u    ; dump gate, PMOS half
+XCsw   cs  vss cap_cmim w=1.3u  l=1.3u                 ; 2.5 fF, about 3.6 fF with the gate junctions
+
+* Bleed for the operating point
+* Gives xn a dc path near 30 GOhm while the clock is stopped. The NMOS on the
+* out side and the PMOS on the xn side have gates held at a replica Vgs
+* from vcm, so whichever device has the far terminal as its drain limits the
+* current to a few pA at any swing, and the small-signal value tracks the
+* replica current over process and temperature.
+XMbn   out gn  bm  vss sg13_lv_nmos w=0.15u l=6u       ; bleed, 1/160 of the replica W/L
+XMbp   bm  gp  xn  vdd sg13_lv_pmos w=0.15u l=6u       ; bleed, 1/160 of the replica W/L
+
+* Replica current passes through vcm in both directions, so vcm carries only
+* the difference between the two mirrors.
+XMrs   gn  ib  vdd vdd sg13_lv_pmos w=0.15u l=20u      ; 0.3 nA from the ib line
+XMrn   gn  gn  vcm vss sg13_lv_nmos w=2u    l=0.5u     ; replica Vgs above vcm, deep weak inversion
+XMrp   gp  gp  vcm vdd sg13_lv_pmos w=2u    l=0.5u     ; replica Vsg below vcm, deep weak inversion
+XMrk   gp  nb  vss vss sg13_lv_nmos w=0.15u l=15u      ; 0.3 nA from the OTA mirror line
+
+* Two-phase clock
+* Both gates are decoded from taps of one inverter chain, four inverter
+* delays apart, so they never overlap (complements included) and the logic
+* has no loop for the operating point to settle.
+XMi1p  ckb clk vdd vdd sg13_lv_pmos w=0.15u l=2u       ; long L, little crowbar on the 20 ns pin edge
+XMi1n  ckb clk vss vss sg13_lv_nmos w=0.15u l=2u       ; long L, little crowbar on the 20 ns pin edge
+XMi2p  ck  ckb i2p vdd sg13_lv_pmos w=0.15u l=0.13u    ; minimum logic
+XMi2n  ck  ckb i2n vss sg13_lv_nmos w=0.15u l=0.13u    ; minimum logic
+XMi2s  i2p vss vdd vdd sg13_lv_pmos w=0.15u l=1u       ; caps crowbar on the slow ckb edge
+XMi2t  i2n vdd vss vss sg13_lv_nmos w=0.15u l=2u       ; caps crowbar on the slow ckb edge
+XMt1p  t1  ck  vdd vdd sg13_lv_pmos w=0.15u l=0.13u    ; minimum logic
+XMt1n  t1  ck  vss vss sg13_lv_nmos w=0.15u l=0.13u    ; minimum logic
+XMt2p  t2  t1  vdd vdd sg13_lv_pmos w=0.15u l=0.13u    ; minimum logic
+XMt2n  t2  t1  vss vss sg13_lv_nmos w=0.15u l=0.13u    ; minimum logic
+XMt3p  t3  t2  vdd vdd sg13_lv_pmos w=0.15u l=0.13u    ; minimum logic
+XMt3n  t3  t2  vss vss sg13_lv_nmos w=0.15u l=0.13u    ; minimum logic
+XMt4p  t4  t3  vdd vdd sg13_lv_pmos w=0.15u l=0.13u    ; minimum logic
+XMt4n  t4  t3  vss vss sg13_lv_nmos w=0.15u l=0.13u    ; minimum logic
+XMt5p  t5  t4  vdd vdd sg13_lv_pmos w=0.15u l=0.13u    ; minimum logic
+XMt5n  t5  t4  vss vss sg13_lv_nmos w=0.15u l=0.13u    ; minimum logic
+
+* ps = nor(ck, t4) while clk is low, pd = nor(t1, t5) while clk is high
+XMo1p  o1  ck  vdd vdd sg13_lv_pmos w=0.15u l=0.13u    ; minimum logic
+XMo2p  ps  t4  o1  vdd sg13_lv_pmos w=0.15u l=0.13u    ; minimum logic
+XMo1n  ps  ck  vss vss sg13_lv_nmos w=0.15u l=0.13u    ; minimum logic
+XMo2n  ps  t4  vss vss sg13_lv_nmos w=0.15u l=0.13u    ; minimum logic
+XMo3p  o3  t1  vdd vdd sg13_lv_pmos w=0.15u l=0.13u    ; minimum logic
+XMo4p  pd  t5  o3  vdd sg13_lv_pmos w=0.15u l=0.13u    ; minimum logic
+XMo3n  pd  t1  vss vss sg13_lv_nmos w=0.15u l=0.13u    ; minimum logic
+XMo4n  pd  t5  vss vss sg13_lv_nmos w=0.15u l=0.13u    ; minimum logic
+XMc1p  psb ps  vdd vdd sg13_lv_pmos w=0.15u l=0.13u    ; minimum logic
+XMc1n  psb ps  vss vss sg13_lv_nmos w=0.15u l=0.13u    ; minimum logic
+XMc3p  pdb pd  vdd vdd sg13_lv_pmos w=0.15u l=0.13u    ; minimum logic
+XMc3n  pdb pd  vss vss sg13_lv_nmos w=0.15u l=0.13u    ; minimum logic
+
+Cw_xn  xn  vss 2f                                      ; wire estimate
+Cw_cs  cs  vss 0.5f                                    ; wire estimate
+Cw_ck  ck  vss 1f                                      ; wire estimate
+.ends bbamp2_fb
+
+* ---------------------------------------------------------------- OTA
+* PMOS pair on a cascoded NMOS mirror. The cascode holds the mirror output at
+* the drain voltage of its diode, to avoid a systematic offset.
+.subckt bbamp2_ota xp xn out ib nb vdd vss
+XMbias ib   ib  vdd vdd sg13_lv_pmos w=1u l=4u         ; holds the 10 nA ib sink
+XMtail tail ib  vdd vdd sg13_lv_pmos w=2u l=4u         ; 20 nA tail, 2:1 with XMbias
+
+XM1    d1   xp  tail tail sg13_lv_pmos w=2u l=5u       ; non-inverting input, 10 um^2 for offset
+XM2    out  xn  tail tail sg13_lv_pmos w=2u l=5u       ; inverting input, 10 um^2 for offset
+
+XM3c   d1   d1  nb  vss sg13_lv_nmos w=1u l=2u         ; cascode diode
+XM3    nb   nb  vss vss sg13_lv_nmos w=2u l=6u         ; 12 um^2 for offset
+XM4c   out  d1  m4  vss sg13_lv_nmos w=1u l=2u         ; output cascode
+XM4    m4   nb  vss vss sg13_lv_nmos w=2u l=6u         ; 12 um^2 for offset
+
+Cw_out out vss 3f                                      ; wire estimate
+.ends bbamp2_ota
