@@ -6,14 +6,19 @@
 The detector output is taken at two input powers and fitted as a power law
 V = a P^b (b is 1 in the square-law region). The noise at the comparator is
 the chain's output noise integrated over the band plus the comparator's own
-input-referred noise, both integrated by ngspice's .noise. The minimum detectable signal is the power at which the
-baseband signal at the comparator is sqrt(10) times the rms noise (10 dB SNR).
+input-referred noise, both integrated by ngspice's .noise, added in power.
+The minimum detectable signal is the power at which the baseband signal at
+the comparator is sqrt(10) times the rms noise (10 dB SNR).
 """
 
 import math
 import re
 
 SNR_DB = 10.0
+
+# A detector between square law and linear has 0.5 <= b <= 1. A slope
+# outside this range means the small output was not resolved.
+EXPONENT_RANGE = (0.4, 1.5)
 
 
 def dbm_to_watts(dbm):
@@ -38,8 +43,37 @@ def fit_power_law(p1_watts, v1, p2_watts, v2):
     if p1_watts == p2_watts:
         raise ValueError("the two powers must differ")
     b = math.log(v2 / v1) / math.log(p2_watts / p1_watts)
+    if not EXPONENT_RANGE[0] <= b <= EXPONENT_RANGE[1]:
+        raise ValueError(f"power-law exponent {b:.3f} is outside {EXPONENT_RANGE}")
     a = v1 / p1_watts ** b
     return a, b
+
+
+def noise_bandwidth(t_int, band_low):
+    """Noise bandwidth 1 / (2 t_int) of a comparator that integrates for t_int."""
+    if not t_int > 0:
+        raise ValueError(f"integration time must be positive, got {t_int}")
+    bandwidth = 1.0 / (2.0 * t_int)
+    if bandwidth <= band_low:
+        raise ValueError(f"noise bandwidth {bandwidth:g} Hz is below the band's low edge {band_low:g} Hz")
+    return bandwidth
+
+
+def total_noise(*variances):
+    """rms sum of independent noise variances in V^2."""
+    if not variances or any(not (math.isfinite(v) and v >= 0) for v in variances):
+        raise ValueError(f"noise variances must be finite and non-negative, got {variances}")
+    total = math.sqrt(sum(variances))
+    if total <= 0:
+        raise ValueError("total noise is zero")
+    return total
+
+
+def snr_db(detector_v, gain, noise_rms):
+    """SNR at the comparator for a detector output, in dB."""
+    if detector_v <= 0 or gain <= 0 or noise_rms <= 0:
+        raise ValueError("detector output, gain and noise must be positive")
+    return 20.0 * math.log10(detector_v * gain / noise_rms)
 
 
 def mds_dbm(p1_dbm, v1, p2_dbm, v2, gain, noise_rms):
@@ -49,6 +83,23 @@ def mds_dbm(p1_dbm, v1, p2_dbm, v2, gain, noise_rms):
     a, b = fit_power_law(dbm_to_watts(p1_dbm), v1, dbm_to_watts(p2_dbm), v2)
     needed = math.sqrt(10.0 ** (SNR_DB / 10.0)) * noise_rms / gain
     return watts_to_dbm((needed / a) ** (1.0 / b))
+
+
+# A failed operating point falls back to a transient one, which ngspice
+# reports as a note, not as an error.
+FAILURE = re.compile(r"^\s*error\b|transient op started|timestep too small|singular matrix"
+                     r"|no convergence|simulation interrupted|not (?:yet )?(?:found|defined)",
+                     re.IGNORECASE | re.MULTILINE)
+
+
+def simulation_problem(log):
+    """The first line of an ngspice log that shows a failed run, or None."""
+    match = FAILURE.search(log)
+    if match is None:
+        return None
+    start = log.rfind("\n", 0, match.start()) + 1
+    end = log.find("\n", match.end())
+    return log[start:end if end >= 0 else len(log)].strip()
 
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")

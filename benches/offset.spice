@@ -63,12 +63,13 @@ Vdiff   inps  vcm pwl(0 0 65u 0 65.02u {vstart}
 + 200u {vstart+26*vstep} 200.02u {vstart+27*vstep}
 + 205u {vstart+27*vstep} 205.02u {vstart+28*vstep}
 + 210u {vstart+28*vstep} 210.02u {vstart+29*vstep}
-+ 215u {vstart+29*vstep} 215.02u {vstart+30*vstep})
++ 215u {vstart+29*vstep} 215.02u {vstart+30*vstep}
++ 220u {vstart+30*vstep} 220.02u 0)
 Rsrc    inps  inp 300k
 Vclk    clks  0 pulse(0 {vdd_dig} 2u 20n 20n 2.48u 5u)
 Rclk    clks  clk 1k
 * A second search at 225.75 us, with the datasheet threshold of 10 codes on
-* the pins, must end at the first null plus 10.
+* the pins and the input back at zero, must end at the first null plus 10.
 Vrst    rst_n 0 pwl(0 0 15.74u 0 15.76u {vdd_dig} 220.74u {vdd_dig} 220.76u 0 225.74u 0 225.76u {vdd_dig})
 Vthr5   thr5  0 0
 Vthr4   thr4  0 0
@@ -99,10 +100,6 @@ set noinit
 option method=gear
 option itl4=50
 
-* Truncation error is held tighter than the default (trtol 7). At the
-* default, ss_cold evaluations stopped at a 1e-20 s timestep on iref and
-* on ib_cmp at the decision edge.
-option trtol=1
 save v(dout) v(done) v(sat) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd)
 
 * Every vector lives in the const plot, because the analysis makes a new

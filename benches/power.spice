@@ -25,6 +25,10 @@ Xmatch  src rf match
 * ---------------------------------------------------------------- receiver
 Xdut    rf iref clk dout code5 code4 code3 code2 code1 code0 vdd 0 wakerx
 
+* The comparator's SR latch has no preferred state at the operating point,
+* so it starts cleared.
+.ic v(dout)=0
+
 * ---------------------------------------------------------------- logic pins
 * Threshold code 10, rst_n released mid clock-low.
 Vthr5   thr5 0 0

@@ -5,13 +5,13 @@
 .include spice/bias.spice
 .include spice/bbamp1.spice
 .include spice/bbamp2.spice
+.include spice/strongarm.spice
 
 * ---------------------------------------------------------------- supplies and bias
 Vdd    vdd 0 {vdd}
 Iref   vdd iref 10n
 Xbias  iref ib_det ib_amp1 ib_amp2 ib_cmp vcm vdd 0 bias
 XMdet  ib_det ib_det vdd vdd sg13_lv_pmos w=1u l=4u     ; stands in for the detbias sink
-XMcmp  ib_cmp ib_cmp vdd vdd sg13_lv_pmos w=1u l=4u     ; stands in for the comparator sink
 
 * ---------------------------------------------------------------- detector source impedance
 * 32 R_D of the detector ladder on each side, as a bench resistor.
@@ -29,7 +29,7 @@ Iinj   0 nota dc 0 ac 0
 Vclk   clkg 0 0
 Rclk   clkg clk 1k
 Xamp2  nfb a2 vcm clk ib_amp2 vdd 0 bbamp2
-Cstrong a2 0 20f                                         ; comparator input until strongarm exists
+Xcmp   a2 vcm clk dout cxp cxn ib_cmp vdd 0 strongarm          ; comparator on a2, clock held low
 
 .option method=gear
 .control

@@ -1,18 +1,17 @@
 * ---- stab2.spice : loop gain and phase margin of bbamp2 ----
 * Middlebrook's double injection at the OTA output. The clock is held low,
-* so the switched capacitor sits on xn (XMsw2 on, XMsw1 off). With the clock
-* stopped only the bleed holds the dc point, and gate leakage on xn leaves out
-* near 0.1 V below vcm, which the check below allows.
+* so the switched capacitor is held on out (sample gate on, dump gate off)
+* and only the bleed holds the dc point.
 
 .include spice/bias.spice
 .include spice/bbamp2.spice
+.include spice/strongarm.spice
 
 * ---------------------------------------------------------------- supplies and bias
 Vdd    vdd 0 {vdd}
 Iref   vdd iref 10n
 Xbias  iref ib_det ib_amp1 ib_amp2 ib_cmp vcm vdd 0 bias
 XMdet  ib_det ib_det vdd vdd sg13_lv_pmos w=1u l=4u     ; stands in for the detbias sink
-XMcmp  ib_cmp ib_cmp vdd vdd sg13_lv_pmos w=1u l=4u     ; stands in for the comparator sink
 
 * ---------------------------------------------------------------- driving stage
 Vsrc   src 0 {vdd/2}
@@ -22,11 +21,11 @@ XMamp1 ib_amp1 ib_amp1 vdd vdd sg13_lv_pmos w=1u l=4u   ; stands in for the bbam
 * ---------------------------------------------------------------- stage under test, loop opened
 Vclk   clkg 0 0
 Rclk   clkg clk 1k
-Xfb    a1 nfb xn clk vdd 0 bbamp2_fb
-Xota   vcm xn nota ib_amp2 vdd 0 bbamp2_ota
+Xfb    a1 nfb xn clk vcm ib_amp2 nb vdd 0 bbamp2_fb
+Xota   vcm xn nota ib_amp2 nb vdd 0 bbamp2_ota
 Vinj   nfb nota dc 0 ac 1
 Iinj   0 nota dc 0 ac 0
-Cstrong nfb 0 20f                                        ; comparator input until strongarm exists
+Xcmp   nfb vcm clk dout cxp cxn ib_cmp vdd 0 strongarm       ; next stage, clock held low
 
 .option method=gear
 .nodeset v(vcm)={vdd/2} v(xn)={vdd/2} v(nota)={vdd/2} v(nfb)={vdd/2}
@@ -34,7 +33,7 @@ Cstrong nfb 0 20f                                        ; comparator input unti
 set num_threads=1
 save v(nota) v(nfb) v(vcm) i(vinj)
 op
-if abs(v(nota) - v(vcm)) > 0.15
+if abs(v(nota) - v(vcm)) > 0.05
   echo "stab2: operating point off, out - vcm =" $&v(nota) $&v(vcm)
   quit 1
 end

@@ -44,10 +44,6 @@ set noinit
 option method=gear
 option itl4=50
 
-* Truncation error is held tighter than the default (trtol 7). At the
-* default, ss_cold evaluations stopped at a 1e-20 s timestep on iref and
-* on ib_cmp at the decision edge.
-option trtol=1
 save v(dout) v(vdig) v(vcm) v(vdd) v(clk) i(vddc) i(vdiff)
 
 * Every vector lives in the const plot, because each analysis makes a new
@@ -142,7 +138,7 @@ while code < 64
       setplot const
       destroy all
       let runs = runs + 1
-      if level < 0
+      if level < -0.5
         echo "trim: evaluation at code $&code failed"
         quit 1
       end

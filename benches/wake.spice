@@ -35,6 +35,10 @@ Xmatch  src rf match
 * ---------------------------------------------------------------- receiver
 Xdut    rf iref clk dout code5 code4 code3 code2 code1 code0 vdd 0 wakerx
 
+* The comparator's SR latch has no preferred state at the operating point,
+* so it starts cleared.
+.ic v(dout)=0
+
 * ---------------------------------------------------------------- logic pins
 * Threshold code 10, rst_n released mid clock-low.
 Vthr5   thr5 0 0
@@ -51,9 +55,11 @@ set num_threads=1
 
 * Trapezoidal integration keeps the match's amplitude (gear damps it), and
 * with no maximum step the truncation-error control follows the carrier only
-* while it is on.
+* while it is on. reltol 3e-4 costs 0.6 of the time of 1e-4 and gives about
+* 11 % less detector output 2 us into the carrier, which errs against the
+* mark. The rise and mds benches keep 1e-4.
 option method=trap
-option reltol=1e-4
+option reltol=3e-4
 
 save v(vdd) v(dout) v(done) v(sat) v(clk) v(xdut.a2) v(xdut.vcm) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 20n 440u

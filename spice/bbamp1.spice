@@ -13,8 +13,8 @@ Xota  xp  xn  out ib  vdd vss   bbamp1_ota
 .subckt bbamp1_fb inp inn out xp xn vcm vss
 XCinp  inp xp  cap_cmim w=6.25u l=6.25u                ; 60 fF, detector load per side
 XCinn  inn xn  cap_cmim w=6.25u l=6.25u                ; 60 fF, detector load per side
-XCf    out xn  cap_cmim w=5.55u l=5.55u                ; 48 fF, gain 1.25
-XCref  vcm xp  cap_cmim w=5.55u l=5.55u                ; 48 fF, balances the two input loads
+XCf    out xn  cap_cmim w=4.47u l=4.47u                ; 30 fF, gain 2
+XCref  vcm xp  cap_cmim w=4.47u l=4.47u                ; 30 fF, balances the two input loads
 
 * Back-to-back PMOS with each gate on its outer source: far above 10 GOhm for
 * the small swing here, so the high-pass corner sits well below the band.
@@ -27,18 +27,18 @@ Cw_xn  xn  vss 2f                                      ; wire estimate
 Cw_xp  xp  vss 2f                                      ; wire estimate
 .ends bbamp1_fb
 
-* ---------------------------------------------------------------- current-mirror OTA, B = 2.5
+* ---------------------------------------------------------------- current-mirror OTA, B = 1.5
 .subckt bbamp1_ota xp xn out ib vdd vss
 XMbias ib   ib  vdd vdd sg13_lv_pmos w=1u l=4u         ; holds the 10 nA ib sink
-XMtail tail ib  vdd vdd sg13_lv_pmos w=1u l=4u         ; 10 nA tail, 1:1 with XMbias
+XMtail tail ib  vdd vdd sg13_lv_pmos w=1.25u l=4u      ; 12.5 nA tail, keeps the loop above 250 kHz at gain 2
 
 XM1    d1   xn  tail tail sg13_lv_pmos w=2u l=1u       ; inverting input, weak inversion, own n-well
 XM2    d2   xp  tail tail sg13_lv_pmos w=2u l=1u       ; non-inverting input, weak inversion, own n-well
 
-XM3    d1   d1  vss vss sg13_lv_nmos w=1u   l=2u       ; load diode, inverting side
-XM4    d2   d2  vss vss sg13_lv_nmos w=1u   l=2u       ; load diode, non-inverting side
-XM5    d5   d1  vss vss sg13_lv_nmos w=2.5u l=2u       ; 2.5x copy of XM3
-XM8    out  d2  vss vss sg13_lv_nmos w=2.5u l=2u       ; 2.5x copy of XM4, output sink
+XM3    d1   d1  vss vss sg13_lv_nmos w=1u   l=4u       ; load diode, L=4u keeps DIBL off the mirror ratio
+XM4    d2   d2  vss vss sg13_lv_nmos w=1u   l=4u       ; load diode, L=4u keeps DIBL off the mirror ratio
+XM5    d5   d1  vss vss sg13_lv_nmos w=1.5u l=4u       ; 1.5x copy of XM3, 55 nA budget
+XM8    out  d2  vss vss sg13_lv_nmos w=1.5u l=4u       ; 1.5x copy of XM4, output sink
 XM7    d5   d5  vdd vdd sg13_lv_pmos w=2u   l=2u       ; return diode
 XM6    out  d5  vdd vdd sg13_lv_pmos w=2u   l=2u       ; output source, 1:1 with XM7
 

@@ -11,19 +11,19 @@ Xota  vcm xn  out ib  nb  vdd vss        bbamp2_ota
 * ---------------------------------------------------------------- feedback network
 * Inverting stage, out = vcm - (Cin / Cf) in within the band.
 .subckt bbamp2_fb in out xn clk vcm ib nb vdd vss
-XCin   in  xn  cap_cmim w=5.1u  l=5.1u                 ; 40 fF, gain 1.33, load on bbamp1
-XCf    out xn  cap_cmim w=4.4u  l=4.4u                 ; 30 fF feedback
+XCin   in  xn  cap_cmim w=8.49u l=8.49u                ; 108 fF, gain 3, load on bbamp1
+XCf    out xn  cap_cmim w=4.9u  l=4.9u                 ; 36 fF feedback, sets tau with Csw
 
 * Switched-capacitor high-pass
-* Csw moves (out - xn) Csw once a period, so tau = Cf / (f Csw), about 40 us.
+* Csw moves (out - xn) Csw once a period, so tau = Cf / (f Csw), about 36 us.
 * Csw samples out while clk is low and is dumped into xn while clk is high.
 * The dump at the clk rise moves out slightly up at first and then down by
 * the droop step over about 1 us, so the decision sees no early kick down.
-XMsn   out ps  cs  vss sg13_lv_nmos w=0.15u l=0.13u    ; sample gate, NMOS half
-XMsp   out psb cs  vdd sg13_lv_pmos w=0.15u l=0.13u    ; sample gate, PMOS half for a2 high at 1.08 V
-XMdn   xn  pd  cs  vss sg13_lv_nmos w=0.15u l=0.13u    ; dump gate, NMOS half
-XMdp   xn  pdb cs  vdd sg13_lv_pmos w=0.15u l=0.13u    ; dump gate, PMOS half
-XCsw   cs  vss cap_cmim w=1.3u  l=1.3u                 ; 2.5 fF, about 3.6 fF with the gate junctions
+XMsn   out ps  cs  vss sg13_lv_nmos w=0.15u l=0.3u     ; sample gate, NMOS half, L above min for leakage at ff_hot
+XMsp   out psb cs  vdd sg13_lv_pmos w=0.15u l=0.3u     ; sample gate, PMOS half for a2 high at 1.08 V
+XMdn   xn  pd  cs  vss sg13_lv_nmos w=0.15u l=0.3u     ; dump gate, NMOS half, L above min for leakage at ff_hot
+XMdp   xn  pdb cs  vdd sg13_lv_pmos w=0.15u l=0.3u     ; dump gate, PMOS half
+XCsw   cs  vss cap_cmim w=1.14u l=1.14u                ; kit minimum, 1.95 fF, about 5 fF with the switch junctions
 
 * Bleed for the operating point
 * Gives xn a dc path near 30 GOhm while the clock is stopped. The NMOS on the

@@ -24,32 +24,23 @@ XRcmp     cmp_s   vss  vss    rhigh w=0.5u l=3930u          ; 12.7 MOhm, 10 nA a
 
 * ---------------------------------------------------------------- vcm divider
 * Two matched stacks, each in its own n-well with bulk at its top, split vdd
-* in half. Twelve 10 um devices in series hold the current near 5 nA.
-XMvu1  vu1 vcm vdd vdd sg13_lv_pmos w=0.15u l=10u           ; upper stack, narrow and long for 5 nA
-XMvu2  vu2  vcm vu1  vdd sg13_lv_pmos w=0.15u l=10u
-XMvu3  vu3  vcm vu2  vdd sg13_lv_pmos w=0.15u l=10u
-XMvu4  vu4  vcm vu3  vdd sg13_lv_pmos w=0.15u l=10u
-XMvu5  vu5  vcm vu4  vdd sg13_lv_pmos w=0.15u l=10u
-XMvu6  vu6  vcm vu5  vdd sg13_lv_pmos w=0.15u l=10u
-XMvu7  vu7  vcm vu6  vdd sg13_lv_pmos w=0.15u l=10u
-XMvu8  vu8  vcm vu7  vdd sg13_lv_pmos w=0.15u l=10u
-XMvu9  vu9  vcm vu8  vdd sg13_lv_pmos w=0.15u l=10u
-XMvu10 vu10 vcm vu9  vdd sg13_lv_pmos w=0.15u l=10u
-XMvu11 vu11 vcm vu10 vdd sg13_lv_pmos w=0.15u l=10u
-XMvu12 vcm  vcm vu11 vdd sg13_lv_pmos w=0.15u l=10u
-XMvl1  vl1 vss vcm vcm sg13_lv_pmos w=0.15u l=10u           ; lower stack, mirror image of the upper
-XMvl2  vl2  vss vl1  vcm sg13_lv_pmos w=0.15u l=10u
-XMvl3  vl3  vss vl2  vcm sg13_lv_pmos w=0.15u l=10u
-XMvl4  vl4  vss vl3  vcm sg13_lv_pmos w=0.15u l=10u
-XMvl5  vl5  vss vl4  vcm sg13_lv_pmos w=0.15u l=10u
-XMvl6  vl6  vss vl5  vcm sg13_lv_pmos w=0.15u l=10u
-XMvl7  vl7  vss vl6  vcm sg13_lv_pmos w=0.15u l=10u
-XMvl8  vl8  vss vl7  vcm sg13_lv_pmos w=0.15u l=10u
-XMvl9  vl9  vss vl8  vcm sg13_lv_pmos w=0.15u l=10u
-XMvl10 vl10 vss vl9  vcm sg13_lv_pmos w=0.15u l=10u
-XMvl11 vl11 vss vl10 vcm sg13_lv_pmos w=0.15u l=10u
-XMvl12 vss  vss vl11 vcm sg13_lv_pmos w=0.15u l=10u
+* in half. Three 40 um devices in series hold the current near 5 nA. Their
+* gate area also loads the inner nodes, which as twelve 10 um devices held
+* under 1 fF each and stopped transients with a 1e-20 s timestep.
+XMvu1  vu1 vcm vdd vdd sg13_lv_pmos w=0.15u l=40u           ; upper stack, narrow and long for 5 nA
+XMvu2  vu2 vcm vu1 vdd sg13_lv_pmos w=0.15u l=40u
+XMvu3  vcm vcm vu2 vdd sg13_lv_pmos w=0.15u l=40u
+XMvl1  vl1 vss vcm vcm sg13_lv_pmos w=0.15u l=40u           ; lower stack, mirror image of the upper
+XMvl2  vl2 vss vl1 vcm sg13_lv_pmos w=0.15u l=40u
+XMvl3  vss vss vl2 vcm sg13_lv_pmos w=0.15u l=40u
 XCvcm  vcm vss cap_cmim w=25u l=25u                         ; 0.94 pF decoupling
+
+* ---------------------------------------------------------------- gate line decoupling
+* The mirror gate lines carry 10 nA. Edges from the consumers' ib pins
+* couple in through the cascodes, and without capacitance of their own these
+* nodes stopped comparator transients with a 1e-20 s timestep.
+XCiref vss iref vss vss sg13_lv_nmos w=2u l=2u              ; about 35 fF on the cascode line
+XCmid  vss mid  vss vss sg13_lv_nmos w=2u l=2u              ; about 35 fF on the mirror line
 
 * ---------------------------------------------------------------- wire estimates
 Cw_iref iref vss 5f

@@ -24,7 +24,7 @@ XMck2n  clki  clkn  vss   vss sg13_lv_nmos w=0.3u  l=0.13u      ; drives switch 
 XMck2p  clki  clkn  vdd   vdd sg13_lv_pmos w=0.6u  l=0.13u      ; drives switch and precharge gates
 
 * ---------------------------------------------------------------- input pair and switch
-XMsw    cs    clki  sink  vss sg13_lv_nmos w=0.5u  l=0.13u      ; tail switch, triode when on
+XMsw    cs    en    sink  vss sg13_lv_nmos w=0.5u  l=0.13u      ; tail switch, triode when on
 XMinp   xp    inp   cs    vss sg13_lv_nmos w=0.22u l=22u        ; 4.8 um^2 for offset, long for strong inversion
 XMinn   xn    inn   cs    vss sg13_lv_nmos w=0.22u l=22u        ; 4.8 um^2 for offset, long for strong inversion
 
@@ -40,11 +40,10 @@ XMrxn   xn    clki  vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum, 2.5 u
 XMrop   on    clki  vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum, 2.5 us to reset
 XMron   op    clki  vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum, 2.5 us to reset
 
-* cs is also pulled to vdd, so every evaluation starts from the same pair
-* state. Left floating, cs creeps up at the pair's leakage after each
-* decision, and the input kickback and with it the trip point depend on
-* what came before and on the clock period.
-XMrcs   cs    clki  vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum, 2.5 us to reset
+* cs has no precharge device. Once the tail stops, the pair holds cs just
+* below vcm as a follower, so the next evaluation moves only the pair's
+* inversion charge. With cs pulled to vdd, and drained to vss after each
+* decision, the pair moved vcm by 32 mV a slot.
 
 * ---------------------------------------------------------------- output detectors
 * set and reset are held low while the clock is low and float low during
@@ -66,6 +65,17 @@ XMbnn   reset clkn  vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; clears reset d
 XMls    set   nbias vss   vss sg13_lv_nmos w=0.3u  l=1u         ; tail unit, 10 nA against leakage
 XMlr    reset nbias vss   vss sg13_lv_nmos w=0.3u  l=1u         ; tail unit, 10 nA against leakage
 
+* ---------------------------------------------------------------- tail enable
+* The tail stops once set or reset rises. Left on, it drains xp, xn and cs
+* to vss after the decision, and the pair, then deep in triode, pulled its
+* gate charge from inp and inn.
+XMen1p  en1   clkn  vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum logic
+XMen2p  en2   set   en1   vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum logic
+XMen3p  en    reset en2   vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum logic
+XMen1n  en    clkn  vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum logic
+XMen2n  en    set   vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum logic
+XMen3n  en    reset vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum logic
+
 * ---------------------------------------------------------------- SR latch
 * set rises when inp wins. Both inputs are low through precharge, so the
 * latch holds dout through the clock-low phase.
@@ -86,6 +96,7 @@ Cw_op   op    vss 1f
 Cw_set  set   vss 1f
 Cw_rst  reset vss 1f
 Cw_clki clki  vss 2f
+Cw_en   en    vss 1f
 Cw_dout dout  vss 2f
 
 .ends strongarm

@@ -58,3 +58,80 @@ def test_read_figures():
         mdscalc.read_figures("gain = 1\ngain = 2\n", ["gain"])
     with pytest.raises(ValueError):
         mdscalc.read_figures("", ["gain"])
+
+
+def test_power_law_rejects_unresolved_slope():
+    # a slope of 2 or 0.3 means the small output was lost in numerical noise
+    with pytest.raises(ValueError, match="exponent"):
+        mdscalc.fit_power_law(1e-8, 1e-4, 1e-9, 1e-6)
+    with pytest.raises(ValueError, match="exponent"):
+        mdscalc.fit_power_law(1e-8, 1e-4, 1e-9, 1e-4 * 10 ** -0.3)
+
+
+def test_mds_linear_law_either_order():
+    # V grows as sqrt(P): 1 mV at -50 dBm, gain 1, 100 uV rms noise.
+    # 10 dB needs 316 uV, a tenth of the power of -50 dBm.
+    v56 = 1e-3 * 10 ** -0.3
+    forward = mdscalc.mds_dbm(-50, 1e-3, -56, v56, 1.0, 1e-4)
+    backward = mdscalc.mds_dbm(-56, v56, -50, 1e-3, 1.0, 1e-4)
+    assert forward == pytest.approx(-60.0, abs=0.01)
+    assert backward == pytest.approx(forward)
+
+
+def test_mds_rejects_bad_gain_and_noise():
+    with pytest.raises(ValueError):
+        mdscalc.mds_dbm(-50, 1e-4, -56, 2.5e-5, 0.0, 1e-5)
+    with pytest.raises(ValueError):
+        mdscalc.mds_dbm(-50, 1e-4, -56, 2.5e-5, 2.0, -1e-5)
+
+
+def test_noise_bandwidth():
+    assert mdscalc.noise_bandwidth(0.5e-6, 4e3) == pytest.approx(1e6)
+    assert mdscalc.noise_bandwidth(0.25e-6, 4e3) == pytest.approx(2e6)
+    for bad in (0.0, -1e-6, float("nan")):
+        with pytest.raises(ValueError):
+            mdscalc.noise_bandwidth(bad, 4e3)
+    # an integration longer than the band's own time scale is not a comparator
+    with pytest.raises(ValueError, match="below"):
+        mdscalc.noise_bandwidth(1e-3, 4e3)
+
+
+def test_total_noise_adds_power():
+    assert mdscalc.total_noise(3e-6, 1e-6) == pytest.approx(2e-3)
+    assert mdscalc.total_noise(4e-6) == pytest.approx(2e-3)
+    for bad in ((), (-1e-6, 1e-6), (float("nan"), 1e-6), (float("inf"),), (0.0, 0.0)):
+        with pytest.raises(ValueError):
+            mdscalc.total_noise(*bad)
+
+
+def test_snr():
+    assert mdscalc.snr_db(1e-3, 2.0, 2e-4) == pytest.approx(20.0)
+    assert mdscalc.snr_db(1e-3, 1.0, 1e-3 / 10 ** 0.5) == pytest.approx(10.0)
+    with pytest.raises(ValueError):
+        mdscalc.snr_db(-1e-3, 2.0, 2e-4)
+    with pytest.raises(ValueError):
+        mdscalc.snr_db(1e-3, 2.0, 0.0)
+
+
+def test_read_figures_garbled():
+    with pytest.raises(ValueError, match="not printed"):
+        mdscalc.read_figures("gain = nan\n", ["gain"])
+    with pytest.raises(ValueError):
+        mdscalc.read_figures("gain = 1.2.3\n", ["gain"])
+    with pytest.raises(ValueError):
+        mdscalc.read_figures("gain = e\n", ["gain"])
+    # the echo of a meas line carries its window and is not a figure
+    with pytest.raises(ValueError, match="not printed"):
+        mdscalc.read_figures("gain   =  1.5e+00 from=  1e-06 to=  2e-06\n", ["gain"])
+
+
+def test_simulation_problem():
+    clean = ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+             "Warning: V(i1,c) greater than vmax\ngain = 1.5\n")
+    assert mdscalc.simulation_problem(clean) is None
+    failed_op = ("Note: Starting true gmin stepping\nNote: Starting source stepping\n"
+                 "Note: Transient op started\nNote: Transient op finished successfully\n")
+    assert mdscalc.simulation_problem(failed_op) == "Note: Transient op started"
+    assert "too small" in mdscalc.simulation_problem("doAnalyses: TRAN:  Timestep too small; time = 1e-6\n")
+    assert mdscalc.simulation_problem("Error: no such vector g20k\n") == "Error: no such vector g20k"
+    assert mdscalc.simulation_problem("ERROR: fatal error in ngspice, exit(1)\n") is not None

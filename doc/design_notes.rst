@@ -1,0 +1,172 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst : design failures, checks and run costs of wakerx
+.. ---------------------------------------------------------------------------
+
+=====================
+wakerx design notes
+=====================
+
+1. Detector and its bias
+========================
+
+1.1 As built
+------------
+
+Each ladder is 16 TMD stages of one NMOS and one PMOS, both 2 um wide and
+0.5 um long, with 7.5 fF cap_cmim coupling and hold capacitors. The PMOS
+n-wells sit on vref. detbias runs one current I_R of 7.5 nA from vdd through
+the 100-unit NMOS replica (its top gives vbn), vref, the 100-unit PMOS
+replica (its bottom gives vbp) and a wide leaky NMOS foot to vss, so both
+replicas carry the same current and vref needs no driver. vbn, vbp and vref
+carry 1 pF of cap_cmim each.
+
+1.2 Failures met
+----------------
+
+The table lists each design failure met on the detector, its cause and the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - vbp came out below vss with 1 um ladder devices
+     - 50 kOhm at zero V_ds needs 0.47 to 0.59 V from PMOS source to gate
+       with the wells on vdd
+     - n-wells on vref, 2 um devices, vref set by the PMOS replica
+   * - R_D was 65 kOhm (NMOS) and 78 kOhm (PMOS) at I_R = 5 nA
+     - the devices sit in moderate inversion, where g_ds at zero V_ds falls
+       short of k I_R / V_t
+     - I_R = 7.5 nA, mirrored 4:3 from the 10 nA ib input
+   * - the foot lifted vbp to 124 mV at ss_cold and left 80 mV for the I_R
+       mirror
+     - foot too narrow
+     - foot 40 um by 1 um
+   * - the RF amplitude drooped and the output sagged in the first
+       transients
+     - gear integration damps the match (14.9 mV against 35.1 mV from .ac)
+     - trapezoidal integration for every RF bench
+   * - the rise bench ran past 15 CPU-minutes
+     - the two replica stacks are 200 of the 264 devices simulated
+     - carrier windows of 3 us each, ``minutes`` raised
+   * - rise printed figures from a failed operating point at ss_cold
+     - bbamp1 and bias had no converging .op at ss_cold
+     - the bench checks vref and vbn after the .op and quits on a miss
+
+1.3 Signal level
+----------------
+
+The detector gives about 19 mV differential at -40 dBm, not the 90 mV of the
+plan. The devices rectify in moderate inversion (0.66 of the weak-inversion
+current for the NMOS, 0.47 for the PMOS), the 7.5 fF coupling passes a third
+of the rf swing to the ladder, and the chip input is 12.4 kOhm in parallel
+with 199 fF instead of 780 Ohm, so the Q = 40 inductor takes half the power.
+The baseband gain was raised to hold the mark at the comparator instead.
+Rise time has margin, so a larger coupling capacitor is the next step.
+
+1.4 Step halving
+----------------
+
+Halving the step (trtol 1 against 7, 2.03 times the points) on a -40 dBm
+detector transient at tt moved t90 from 1.1506 to 1.1487 us (0.17 %) and the
+output from 19.53 to 19.73 mV (1.0 %), inside the 3 % bound. The runs took
+306 s and 605 s of CPU.
+
+2. Baseband
+===========
+
+2.1 Failures met
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - bias mirror outputs 35 % high
+     - DIBL of 8 um devices in weak inversion
+     - cascoded mirrors from a stacked reference
+   * - the vcm divider drew 54 nA
+     - the lv PMOS threshold is low
+     - twelve long devices in series in each half
+   * - the ib_cmp slope was too flat
+     - the follower current sets its own V_gs
+     - follower width 0.75 of the cascode diode
+   * - no .op for the whole chain
+     - bbamp2 switch pins in the wrong order
+     - pins corrected
+   * - bbamp2's summing node had no dc path with the clock stopped
+     - switched capacitor only
+     - a pseudo-resistor bleed far above the switched-capacitor resistance
+   * - a2 sat 43 mV high
+     - clock charge through both switches onto the switched capacitor
+     - a dummy on the capacitor node driven by a late inverted clock
+   * - droop too fast (29 us)
+     - Csw 4.2 fF
+     - Csw 3 fF (40 us)
+
+BASEBAND2_FAILURES
+
+2.2 Switched-capacitor undershoot
+---------------------------------
+
+BBHP_RUN
+
+3. Comparator and trim
+======================
+
+3.1 Failures met
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - step 2.4 mV with a corner ratio of 1.32
+     - input pair in moderate inversion, large DAC units
+     - long narrow pair (0.22 by 22 um) in strong inversion, small units and
+       a fixed MOS capacitor, ratio 1.10
+   * - centre offset of +12 mV at ff_hot
+     - the pair's gate charge kicks back through the 300 kOhm source
+     - 50 nA tail and about 40 fF integrating nodes
+   * - latch undefined at the operating point
+     - the SR latch has no preferred state
+     - the benches start dout low with .ic
+   * - single decisions moved by up to 4 mV
+     - 20 to 50 ns maximum step
+     - 10 ns in the comparator benches (5 ns moved the trip by under 10 uV)
+   * - 330 nA mean supply current
+     - the latch gate conducted while the winning output crawled through
+       mid-rail at the tail current
+     - clock-cleared dynamic detectors ahead of the latch, 56 nA
+   * - erratic trim steps, 0.56 to 1.43 mV
+     - a pull-down on xp and xn acted before regeneration ended
+     - removed
+   * - decisions depended on history
+     - the pair's common source floated in precharge
+     - precharged to vdd
+   * - 4.3 uA at ff_hot
+     - leakage charged the losing detector half high
+     - a 10 nA sink on each detector
+   * - the offset bench was voided by signoff
+     - a second transient restarts the co-simulated logic
+     - the search and the input staircase run in one transient
+
+COMPARATOR2_FAILURES
+
+4. Whole receiver
+=================
+
+WHOLE_RECEIVER
+
+5. Bench cost
+=============
+
+CPU_TABLE
