@@ -27,6 +27,10 @@ Rsrc   src in 100k                                       ; bench source impedanc
 Xamp2  in a2 vcm clk ib_amp2 vdd 0 bbamp2
 Xcmp   a2 vcm clk dout cxp cxn ib_cmp vdd 0 strongarm          ; next stage, trim DAC left off
 
+* The bleeds run at a few pA, so the operating point at ss_cold can fall
+* back to a transient one. The 200 us of clocked settling ahead of the pulse
+* covers it. A smaller gmin found the operating point but stopped the clocked
+* transient with a 1e-20 s timestep on iref.
 .option method=gear
 .nodeset v(vcm)={vdd/2} v(a2)={vdd/2}
 .control

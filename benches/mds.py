@@ -47,6 +47,7 @@ CHAIN_POINTS = 20           # per decade
 # rise to the moment the on/op common mode has fallen by this fraction of
 # vdd, when the cross-coupled pair takes over from the input pair.
 REGENERATION_DROP = 0.05
+COMPARATOR_POINTS = 20      # per decade
 COMPARATOR_MID_CODE = "0 vdd vdd vdd vdd vdd"    # code 31, 31 units on xp and 32 on xn
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -67,6 +68,11 @@ def environment():
 # ---------------------------------------------------------------- deck pieces
 def includes(env):
     return f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
+
+
+# bbamp1's bleeds run at a few pA, so the default 1 pS gmin steps fail to find
+# the operating point of any deck that holds it at ss_cold.
+BLEED_GMIN = ".option gmin=1e-15\n"
 
 
 def bias_check(checks):
@@ -92,7 +98,7 @@ def transient_deck(env, dbm):
     stop = start + 0.05 + CARRIER_US[dbm]
     window = AVERAGE_PERIODS / CARRIER_HZ * 1e6
     return f"""* mds detector transient at {dbm:g} dBm
-{includes(env)}.include {ROOT}/benches/match.spice
+{includes(env)}{BLEED_GMIN}.include {ROOT}/benches/match.spice
 
 * ---------------------------------------------------------------- supplies and bias
 Vdd      vdd  0 {{vdd}}
@@ -105,9 +111,9 @@ Vhcmp    ib_cmp  vdd 0
 * ---------------------------------------------------------------- detector and its load
 Xdet     rf outp outn vref vbn vbp vdd 0 detector
 Xamp1    outn outp a1 vcm ib_amp1 vdd 0 bbamp1
-* Stand-in for the bbamp2 input, 40 fF to its virtual ground. It loads only
+* Stand-in for the bbamp2 input, 108 fF to its virtual ground. It loads only
 * bbamp1, and it keeps the clock logic out of a long RF run.
-XCa1     a1 vcm cap_cmim w=5.1u l=5.1u
+XCa1     a1 vcm cap_cmim w=8.49u l=8.49u
 
 * ---------------------------------------------------------------- RF source
 Venv     env 0 pwl(0 0 {start}u 0 {start + 0.05:.2f}u {amplitude:.6e} {stop:.2f}u {amplitude:.6e})
@@ -147,7 +153,7 @@ end
 
 def noise_deck(env):
     return f"""* mds chain gain and noise with the clock parked low
-{includes(env)}.include {ROOT}/benches/match.spice
+{includes(env)}{BLEED_GMIN}.include {ROOT}/benches/match.spice
 
 * ---------------------------------------------------------------- chain
 Vdd      vdd  0 {{vdd}}
@@ -206,6 +212,7 @@ Xdac     xp xn {COMPARATOR_MID_CODE} vdd 0 trimdac
 
 
 def comparator_noise_deck(env, enbw):
+    start = mdscalc.decade_start(BAND_LOW, enbw, COMPARATOR_POINTS)
     return f"""* mds comparator noise at its decision bias
 {comparator_common(env)}
 * Clock high and equal inputs. The static solution is the balanced point of
@@ -226,7 +233,7 @@ let pair_vdsat = @n.xcmp.xminp.nsg13_lv_nmos[vdss]
     ("abs(v(xcmp.on) - v(xcmp.op)) < 1m", "on and op balanced"),
     ("pair_vds > pair_vdsat", "input pair in saturation"),
 ])}
-noise v(xp, xn) Vin dec 20 {BAND_LOW:g} {enbw:.6g}
+noise v(xp, xn) Vin dec {COMPARATOR_POINTS} {start:.9g} {enbw * (1 + 1e-6):.9g}
 setplot noise2
 let comparator_v2 = inoise_total^2
 echo "comparator_v2 = $&comparator_v2"

@@ -16,8 +16,9 @@ import re
 
 SNR_DB = 10.0
 
-# A detector between square law and linear has 0.5 <= b <= 1. A slope
-# outside this range means the small output was not resolved.
+# The slope is near 1 in the square-law region (1.05 to 1.10 measured at
+# -50 and -56 dBm) and falls towards 0.5 at large signal. A slope outside
+# this range means the small output was not resolved.
 EXPONENT_RANGE = (0.4, 1.5)
 
 
@@ -59,6 +60,18 @@ def noise_bandwidth(t_int, band_low):
     return bandwidth
 
 
+def decade_start(low, high, points):
+    """Start of a decade sweep that ends exactly on high and begins at or below low.
+
+    ngspice stops a decade sweep at the last grid point below its stop
+    frequency, so a sweep started at low would end up to one step short.
+    """
+    if not 0 < low < high or points < 1:
+        raise ValueError(f"bad sweep {low:g} to {high:g} Hz at {points} points a decade")
+    steps = math.ceil(points * math.log10(high / low) - 1e-9)
+    return high / 10.0 ** (steps / points)
+
+
 def total_noise(*variances):
     """rms sum of independent noise variances in V^2."""
     if not variances or any(not (math.isfinite(v) and v >= 0) for v in variances):
@@ -86,9 +99,11 @@ def mds_dbm(p1_dbm, v1, p2_dbm, v2, gain, noise_rms):
 
 
 # A failed operating point falls back to a transient one, which ngspice
-# reports as a note, not as an error.
-FAILURE = re.compile(r"^\s*error\b|transient op started|timestep too small|singular matrix"
-                     r"|no convergence|simulation interrupted|not (?:yet )?(?:found|defined)",
+# reports as a note, not as an error. A singular matrix during gmin stepping
+# is only a warning when source stepping then converges, so it is not on the
+# list. A transient that cannot recover ends in timestep too small.
+FAILURE = re.compile(r"^\s*error\b|transient op started|timestep too small"
+                     r"|simulation interrupted|not (?:yet )?(?:found|defined)",
                      re.IGNORECASE | re.MULTILINE)
 
 

@@ -50,15 +50,15 @@ tran 20n 423u uic
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran done_v find v(done) at=380u
 meas tran sat_v  find v(sat)  at=380u
-let code = (v(code5) > half)*32 + (v(code4) > half)*16 + (v(code3) > half)*8 + (v(code2) > half)*4 + (v(code1) > half)*2 + (v(code0) > half)
+let code = (v(code5) gt half)*32 + (v(code4) gt half)*16 + (v(code3) gt half)*8 + (v(code2) gt half)*4 + (v(code1) gt half)*2 + (v(code0) gt half)
 meas tran code_v find code at=380u
 
 let slot = 0
 let quiet_fired = 0
-while slot < 8
+while slot lt 8
   let t_read = 380e-6 + slot*5e-6 + 4.5e-6 + 2.4e-6
   meas tran dout_k find v(dout) at=$&t_read
-  let quiet_fired = quiet_fired + (dout_k > half)
+  let quiet_fired = quiet_fired + (dout_k gt half)
   let slot = slot + 1
 end
 meas tran a2_end  find v(xdut.a2)  at=419.5u
@@ -66,9 +66,10 @@ meas tran vcm_end find v(xdut.vcm) at=419.5u
 let a2_quiet_mv = 1000*(a2_end - vcm_end)
 
 echo "code = $&code_v"
-echo "sat = $&sat_v"
+let sat_flag = sat_v gt half
+echo "sat = $&sat_flag"
 echo "a2_quiet_mv = $&a2_quiet_mv"
-if done_v > half
+if done_v gt half
   echo "quiet_fired = $&quiet_fired"
 else
   echo "ramp: search not done before the judged window"

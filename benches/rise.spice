@@ -3,6 +3,7 @@
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/detbias.spice
 .include $ROOT/spice/detector.spice
+.include $ROOT/spice/bbamp1.spice
 .include $ROOT/benches/match.spice
 
 * ---------------------------------------------------------------- supplies and bias
@@ -11,17 +12,16 @@ Iref    vdd  iref 10n
 Xbias   iref ib_det ib_amp1 ib_amp2 ib_cmp vcm vdd 0 bias
 
 * Currents without a consumer here are held at vdd, as their blocks would hold them.
-Vhamp1  ib_amp1 vdd 0
 Vhamp2  ib_amp2 vdd 0
 Vhcmp   ib_cmp  vdd 0
 
 * ---------------------------------------------------------------- detector and its load
 Xdetb   ib_det vref vbn vbp vdd 0 detbias
 Xdet    rf outp outn vref vbn vbp vdd 0 detector
-* Stand-in for the bbamp1 inputs, 100 fF a side. bbamp1 with bias has no
-* converging op at ss_cold yet.
-XCloadp outp 0 cap_cmim w=8.2u l=8.2u
-XCloadn outn 0 cap_cmim w=8.2u l=8.2u
+* bbamp1 loads the ladders as in the receiver, and bbamp2's 108 fF input
+* capacitor loads bbamp1.
+Xamp1   outn outp a1 vcm ib_amp1 vdd 0 bbamp1
+XCa1    a1 0 cap_cmim w=8.49u l=8.49u
 
 * ---------------------------------------------------------------- RF source
 * A -40 dBm step from 0.2 to 3.2 us, then a -50 dBm step from 5.7 to 8.7 us,
@@ -46,6 +46,9 @@ Cprobe2 vf2   0   10p
 set num_threads=1
 
 * ---------------------------------------------------------------- operating point
+* bbamp1's bleeds run at a few pA, so the default 1 pS gmin steps fail to
+* find the operating point at ss_cold. A smaller gmin lets them converge.
+option gmin=1e-15
 * ngspice can return a failed op with its vectors in place, so the bias lines
 * are checked before anything is measured. Nothing is printed otherwise.
 op

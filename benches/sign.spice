@@ -29,7 +29,9 @@ Xamp1  outn outp a1 vcm ib_amp1 vdd 0 bbamp1
 Xamp2  a1 a2 vcm clk ib_amp2 vdd 0 bbamp2
 Xcmp   a2 vcm clk dout cxp cxn ib_cmp vdd 0 strongarm
 
-.option method=gear
+* The bleeds run at a few pA, so the default 1 pS gmin steps fail to find
+* the operating point at ss_cold. A smaller gmin lets the stepping converge.
+.option method=gear gmin=1e-15
 .control
 set num_threads=1
 save v(outp) v(outn) v(a2) v(vcm)

@@ -20,7 +20,7 @@ Rdetp  ref  outp 1.6meg
 Rdetn  ref  outn 1.6meg
 
 * ---------------------------------------------------------------- stage under test, loop opened
-Xfb    outn outp nfb xp xn vcm 0 bbamp1_fb
+Xfb    outn outp nfb xp xn vcm ib_amp1 vdd 0 bbamp1_fb
 Xota   xp xn nota ib_amp1 vdd 0 bbamp1_ota
 Vinj   nfb nota dc 0 ac 1
 Iinj   0 nota dc 0 ac 0
@@ -31,7 +31,9 @@ Rclk   clkg clk 1k
 Xamp2  nfb a2 vcm clk ib_amp2 vdd 0 bbamp2
 Xcmp   a2 vcm clk dout cxp cxn ib_cmp vdd 0 strongarm          ; comparator on a2, clock held low
 
-.option method=gear
+* The bleeds run at a few pA, so the default 1 pS gmin steps fail to find
+* the operating point at ss_cold. A smaller gmin lets the stepping converge.
+.option method=gear gmin=1e-15
 .control
 set num_threads=1
 save v(nota) v(nfb) v(vcm) i(vinj)

@@ -21,13 +21,15 @@ XMamp1 ib_amp1 ib_amp1 vdd vdd sg13_lv_pmos w=1u l=4u   ; stands in for the bbam
 * ---------------------------------------------------------------- stage under test, loop opened
 Vclk   clkg 0 0
 Rclk   clkg clk 1k
-Xfb    a1 nfb xn clk vcm ib_amp2 nb vdd 0 bbamp2_fb
-Xota   vcm xn nota ib_amp2 nb vdd 0 bbamp2_ota
+Xfb    a1 nfb xn clk vcm ib_amp2 vdd 0 bbamp2_fb
+Xota   vcm xn nota ib_amp2 vdd 0 bbamp2_ota
 Vinj   nfb nota dc 0 ac 1
 Iinj   0 nota dc 0 ac 0
 Xcmp   nfb vcm clk dout cxp cxn ib_cmp vdd 0 strongarm       ; next stage, clock held low
 
-.option method=gear
+* The bleeds run at a few pA, so the default 1 pS gmin steps fail to find
+* the operating point at ss_cold. A smaller gmin lets the stepping converge.
+.option method=gear gmin=1e-15
 .nodeset v(vcm)={vdd/2} v(xn)={vdd/2} v(nota)={vdd/2} v(nfb)={vdd/2}
 .control
 set num_threads=1

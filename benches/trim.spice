@@ -44,6 +44,10 @@ set noinit
 option method=gear
 option itl4=50
 
+* Truncation error is held tighter than the default (trtol 7). At the
+* default, ss_cold evaluations stopped at a 1e-20 s timestep on iref and
+* on ib_cmp at the decision edge.
+option trtol=1
 save v(dout) v(vdig) v(vcm) v(vdd) v(clk) i(vddc) i(vdiff)
 
 * Every vector lives in the const plot, because each analysis makes a new

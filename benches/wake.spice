@@ -70,7 +70,7 @@ tran 20n 440u
 let half = v(vdd)[0] / 2
 meas tran done_v find v(done) at=375u
 meas tran sat_v  find v(sat)  at=375u
-let code = (v(code5) > half)*32 + (v(code4) > half)*16 + (v(code3) > half)*8 + (v(code2) > half)*4 + (v(code1) > half)*2 + (v(code0) > half)
+let code = (v(code5) gt half)*32 + (v(code4) gt half)*16 + (v(code3) gt half)*8 + (v(code2) gt half)*4 + (v(code1) gt half)*2 + (v(code0) gt half)
 meas tran code_v find code at=375u
 
 * exactly 12 decisions in the window
@@ -82,14 +82,14 @@ meas tran edge13 when v(clk)=$&half rise=13 from=375u to=435u
 let slot = 0
 let mark_fired = 0
 let quiet_fired = 0
-while slot < 12
+while slot lt 12
   let t_read = 375e-6 + slot*5e-6 + 4.5e-6 + 2.4e-6
   meas tran dout_k find v(dout) at=$&t_read
-  let fire = dout_k > half
-  if slot >= 5 & slot <= 7
+  let fire = dout_k gt half
+  if slot ge 5 & slot le 7
     let mark_fired = mark_fired + fire
   end
-  if slot < 4 | slot > 7
+  if slot lt 4 | slot gt 7
     let quiet_fired = quiet_fired + fire
   end
   let slot = slot + 1
@@ -107,8 +107,9 @@ let margin_mark_mv  = a2_mark_mv - 10*step_mv
 let margin_quiet_mv = 10*step_mv - 1000*(a2_first - vcm_first)
 
 echo "code = $&code_v"
-echo "sat = $&sat_v"
-if done_v > half & edge12 > 0 & edge13 < 0
+let sat_flag = sat_v gt half
+echo "sat = $&sat_flag"
+if done_v gt half & edge12 gt 0 & edge13 lt 0
   echo "decisions = 12"
   echo "a2_mark_mv = $&a2_mark_mv"
   echo "margin_mark_mv = $&margin_mark_mv"

@@ -109,7 +109,24 @@ output from 19.53 to 19.73 mV (1.0 %), inside the 3 % bound. The runs took
      - Csw 4.2 fF
      - Csw 3 fF (40 us)
 
-BASEBAND2_FAILURES
+   * - stab2 had no operating point at ss_cold
+     - the first bleed was about 10 TOhm there, so xn had no real dc path
+     - a bleed of one NMOS and one PMOS in series with gates on a replica
+       bias from vcm, a few pA at any swing
+   * - undershoot of 26.5 % at ss_cold (at least 35 % wanted)
+     - the lone NMOS sample switch barely conducted with a2 0.3 V above vcm
+       at 1.08 V
+     - transmission gates on both sides, driven by a loop-free two-phase
+       clock decoder
+   * - the first two-phase clock let the switches overlap
+     - slow internal edges
+     - non-overlap from one tap chain decoded by two NOR gates
+   * - the clock logic drew 10 nA
+     - a 10 fF delay capacitor and long-channel gates
+     - minimum-size logic, 4.6 nA
+   * - bbamp1 drew 70 nA
+     - at L = 2 um the 2.5 times mirrors ran at about 5.4
+     - mirror ratio 1.5 at L = 4 um, 44 nA
 
 2.2 Switched-capacitor undershoot
 ---------------------------------
@@ -164,7 +181,58 @@ COMPARATOR2_FAILURES
 4. Whole receiver
 =================
 
-WHOLE_RECEIVER
+4.1 Integration
+---------------
+
+spice/wakerx.spice wires the blocks as the plan's ports give them, with
+detector outn on bbamp1's inp so that the carrier raises a2. The benches
+``wake``, ``power`` and ``ramp`` drive it with the bench reference, the
+1 kOhm clock and the start-up logic through d_cosim.
+
+4.2 Failures met
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - the -40 dBm mark gave only about 27 mV at a2
+     - the detector gives 19 mV, not 90 mV, and G1 G2 was 1.4
+     - bbamp1 gain 2 (Cf 30 fF, tail 12.5 nA to keep its loop above
+       250 kHz) and bbamp2 gain 3 (Cin 108 fF), G1 G2 about 5.2 at 20 kHz
+   * - a2 rested 190 mV above vcm with the comparator as load
+     - the comparator's input pair took its gate charge from a2 at the clk
+       rise, the instant bbamp2's switched capacitor stopped sampling, and
+       the high-pass loop settled on the kicked level
+     - the pair's common source is no longer precharged to vdd and the tail
+       stops once the latch has decided, so the pair moves only its
+       inversion charge (a2 then rests within 1 mV of vcm)
+   * - a series resistor at bbamp2's output, tried against that kick, left
+       the comparator's inp far weaker than inn
+     - the kick then landed on inp alone
+     - removed
+   * - the operating point of the chain failed at ss_cold
+     - bbamp1's diode pseudo-resistors reached 10 TOhm
+     - replica-biased bleeds as in bbamp2
+   * - transients stopped with a 1e-20 s timestep on iref and the vcm
+       divider at clock edges
+     - Newton's voltage tolerance of 1 uV on nodes that carry a few nA
+     - vntol 10 uV in every bench (reltol 1e-4 of the node voltage, about
+       60 uV, still governs), 35 fF MOS capacitors on the mirror gate lines
+       and a vcm divider of three 40 um devices a side instead of twelve
+       10 um ones
+   * - the whole-receiver operating point failed with the logic attached
+     - the comparator's SR latch sat at mid-rail and toggled the bridge
+       during the Newton iterations
+     - the benches start dout low with .ic
+   * - the first judged-window scripts printed no figure
+     - ``>`` in a control ``let`` is an output redirection in ngspice
+     - ``gt`` and ``lt`` in every control expression
+
+WAKE_RESULTS
 
 5. Bench cost
 =============

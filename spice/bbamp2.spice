@@ -4,13 +4,13 @@
 * stability bench can open the loop at the OTA output.
 
 .subckt bbamp2 in out vcm clk ib vdd vss
-Xfb   in  out xn  clk vcm ib nb vdd vss  bbamp2_fb
-Xota  vcm xn  out ib  nb  vdd vss        bbamp2_ota
+Xfb   in  out xn  clk vcm ib vdd vss     bbamp2_fb
+Xota  vcm xn  out ib  vdd vss            bbamp2_ota
 .ends bbamp2
 
 * ---------------------------------------------------------------- feedback network
 * Inverting stage, out = vcm - (Cin / Cf) in within the band.
-.subckt bbamp2_fb in out xn clk vcm ib nb vdd vss
+.subckt bbamp2_fb in out xn clk vcm ib vdd vss
 XCin   in  xn  cap_cmim w=8.49u l=8.49u                ; 108 fF, gain 3, load on bbamp1
 XCf    out xn  cap_cmim w=4.9u  l=4.9u                 ; 36 fF feedback, sets tau with Csw
 
@@ -26,20 +26,24 @@ XMdp   xn  pdb cs  vdd sg13_lv_pmos w=0.15u l=0.3u     ; dump gate, PMOS half
 XCsw   cs  vss cap_cmim w=1.14u l=1.14u                ; kit minimum, 1.95 fF, about 5 fF with the switch junctions
 
 * Bleed for the operating point
-* Gives xn a dc path near 30 GOhm while the clock is stopped. The NMOS on the
-* out side and the PMOS on the xn side have gates held at a replica Vgs
-* from vcm, so whichever device has the far terminal as its drain limits the
-* current to a few pA at any swing, and the small-signal value tracks the
-* replica current over process and temperature.
-XMbn   out gn  bm  vss sg13_lv_nmos w=0.15u l=6u       ; bleed, 1/160 of the replica W/L
-XMbp   bm  gp  xn  vdd sg13_lv_pmos w=0.15u l=6u       ; bleed, 1/160 of the replica W/L
+* Gives xn a dc path of tens of GOhm while the clock is stopped. The NMOS on
+* the out side and the PMOS on the xn side have gates held at a replica Vgs
+* from vcm, so whichever device has the far terminal as its drain limits
+* the current to a few pA at any swing. Replica and bleed are narrow long
+* devices, so the ratio holds over the corners.
+XMbn   out gn  bm  vss sg13_lv_nmos w=0.15u l=48u      ; bleed, 1/320 of the replica, long for ff_hot
+XMbp   bm  gp  xn  vdd sg13_lv_pmos w=0.15u l=48u      ; bleed, 1/320 of the replica
 
 * Replica current passes through vcm in both directions, so vcm carries only
-* the difference between the two mirrors.
+* the difference between the two mirrors. The PMOS replica sink has its own
+* long diode, because a narrow copy of the OTA mirror line runs several
+* times high at ff_hot.
 XMrs   gn  ib  vdd vdd sg13_lv_pmos w=0.15u l=20u      ; 0.3 nA from the ib line
-XMrn   gn  gn  vcm vss sg13_lv_nmos w=2u    l=0.5u     ; replica Vgs above vcm, deep weak inversion
-XMrp   gp  gp  vcm vdd sg13_lv_pmos w=2u    l=0.5u     ; replica Vsg below vcm, deep weak inversion
-XMrk   gp  nb  vss vss sg13_lv_nmos w=0.15u l=15u      ; 0.3 nA from the OTA mirror line
+XMrn   gn  gn  vcm vss sg13_lv_nmos w=0.15u l=6u m=40  ; replica, 40 narrow units in parallel
+XMrp   gp  gp  vcm vdd sg13_lv_pmos w=0.15u l=6u m=40  ; replica, 40 narrow units in parallel
+XMrq   gq  ib  vdd vdd sg13_lv_pmos w=0.15u l=20u      ; 0.3 nA for the PMOS replica sink
+XMrd   gq  gq  vss vss sg13_lv_nmos w=0.15u l=60u      ; sink diode, long so it saturates at ff_hot
+XMrk   gp  gq  vss vss sg13_lv_nmos w=0.15u l=60u      ; 0.3 nA out of the PMOS replica
 
 * Two-phase clock
 * Both gates are decoded from taps of one inverter chain, four inverter
@@ -84,7 +88,7 @@ Cw_ck  ck  vss 1f                                      ; wire estimate
 * ---------------------------------------------------------------- OTA
 * PMOS pair on a cascoded NMOS mirror. The cascode holds the mirror output at
 * the drain voltage of its diode, to avoid a systematic offset.
-.subckt bbamp2_ota xp xn out ib nb vdd vss
+.subckt bbamp2_ota xp xn out ib vdd vss
 XMbias ib   ib  vdd vdd sg13_lv_pmos w=1u l=4u         ; holds the 10 nA ib sink
 XMtail tail ib  vdd vdd sg13_lv_pmos w=2u l=4u         ; 20 nA tail, 2:1 with XMbias
 

@@ -129,9 +129,26 @@ def test_simulation_problem():
     clean = ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
              "Warning: V(i1,c) greater than vmax\ngain = 1.5\n")
     assert mdscalc.simulation_problem(clean) is None
+    recovered = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node xdet.rise_src6\n"
+                 "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+                 "Note: Source stepping completed\n")
+    assert mdscalc.simulation_problem(recovered) is None
     failed_op = ("Note: Starting true gmin stepping\nNote: Starting source stepping\n"
                  "Note: Transient op started\nNote: Transient op finished successfully\n")
     assert mdscalc.simulation_problem(failed_op) == "Note: Transient op started"
     assert "too small" in mdscalc.simulation_problem("doAnalyses: TRAN:  Timestep too small; time = 1e-6\n")
     assert mdscalc.simulation_problem("Error: no such vector g20k\n") == "Error: no such vector g20k"
     assert mdscalc.simulation_problem("ERROR: fatal error in ngspice, exit(1)\n") is not None
+
+
+def test_decade_start_lands_on_the_top():
+    start = mdscalc.decade_start(4e3, 1e6, 20)
+    steps = 20 * math.log10(1e6 / start)
+    assert steps == pytest.approx(round(steps))
+    assert 4e3 / 10 ** (1 / 20) < start <= 4e3
+    assert mdscalc.decade_start(1e3, 1e6, 20) == pytest.approx(1e3)
+    assert mdscalc.decade_start(4e3, 775053, 20) == pytest.approx(775053 / 10 ** (46 / 20))
+    with pytest.raises(ValueError):
+        mdscalc.decade_start(1e6, 4e3, 20)
+    with pytest.raises(ValueError):
+        mdscalc.decade_start(4e3, 1e6, 0)
