@@ -69,8 +69,14 @@ echo "code = $&code_v"
 let sat_flag = sat_v gt half
 echo "sat = $&sat_flag"
 echo "a2_quiet_mv = $&a2_quiet_mv"
+* A saturated search left the comparator untrimmed, so its quiet slots say
+* nothing about the start-up.
 if done_v gt half
-  echo "quiet_fired = $&quiet_fired"
+  if sat_flag gt 0
+    echo "ramp: the search ended at either end of the trim range"
+  else
+    echo "quiet_fired = $&quiet_fired"
+  end
 else
   echo "ramp: search not done before the judged window"
 end

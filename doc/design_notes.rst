@@ -131,7 +131,47 @@ output from 19.53 to 19.73 mV (1.0 %), inside the 3 % bound. The runs took
 2.2 Switched-capacitor undershoot
 ---------------------------------
 
-BBHP_RUN
+The R2 run drives bbamp2 alone, loaded by the comparator, with an input
+step sized for a 0.3 V plateau for 20 us after 200 us of clocked settling,
+and then with a 60 us step sized for a 0.1 V peak (a run of three marks).
+The table gives the undershoot as a share of the plateau and a2 above its
+rest at the last decision of the 60 us run, from the bbhp bench in the CI
+run of commit b43575d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Undershoot (at least 35 %)
+     - a2 at the last decision of the 60 us run
+     - a2 rest against vcm
+   * - tt
+     - 42.0 %
+     - 31.3 mV
+     - -3.7 mV
+   * - ss_cold
+     - 39.3 %
+     - 7.5 mV
+     - +23.8 mV
+   * - ff_hot
+     - 52.0 %
+     - 20.5 mV
+     - -19.2 mV
+
+At ss_cold the last decision of a three-mark run sits below the 9 mV
+threshold, so the three-mark run is not yet decoded at every corner. The
+high-pass time constant is about 36 us, and the run's first two marks hold.
+
+2.3 High-pass corners of the bleeds
+-----------------------------------
+
+The bleeds of both stages first set high-pass corners of 9 to 11 kHz at
+ff_hot, because the replica devices did not match the bleed devices in W and
+L, the PMOS replica's sink ran at 2.6 nA instead of 0.3 nA at 70 C, and the
+NMOS replica sat only 2 to 4 mV above vcm there. With replicas of 40 bleed
+units and 48 um bleed devices, bbamp1's 45-degree point is 149 Hz at tt,
+94 Hz at ss_cold and 494 Hz at ff_hot, and the phase of the chain at 20 kHz
+is -11 to -12 degrees at every corner, from the two closed loops.
 
 3. Comparator and trim
 ======================
@@ -176,7 +216,53 @@ BBHP_RUN
      - a second transient restarts the co-simulated logic
      - the search and the input staircase run in one transient
 
-COMPARATOR2_FAILURES
+   * - vcm kicked by 32 mV at each evaluation, and a2 rested 140 to 290 mV
+       above vcm in the bbamp2 bench with the comparator as load
+     - after the decision the tail kept draining xp, xn and cs to 0 V, the
+       pair went into deep triode, and the precharge then swung it back
+       from 0 V to vdd
+     - the tail switch is gated by NOR(clkn, set, reset), so the tail stops
+       once the latch has decided, and cs is no longer precharged (vcm kick
+       6.3 mV at tt)
+   * - with the tail stopped early, op parks near 0.8 V and reset near
+       0.57 V, and the SR latch flips slowly
+     - the NOR stops the tail while the latch is still regenerating
+     - open. The tail stop has to act after regeneration (hysteresis or a
+       latch on the enable)
+   * - the offset bench printed a threshold step of 12 codes
+     - the staircase's last value stayed on the input during the second
+       search
+     - the input returns to zero before the second search
+   * - the trim bench reported failed evaluations with trapezoidal
+       integration
+     - dout settled a few uV below 0 V
+     - the check tests for a level under -0.5 V
+
+3.2 Numerical failures
+----------------------
+
+Clocked transients of the comparator stop now and then with a 1e-20 s
+timestep. With ngspice's debug output every retry reports a NaN on the
+first non-source node of the matrix (iref, so the bias block is named by
+accident), and floating-point traps place every invalid operation inside the
+PSP model. The event is chaotic: a change of a few fF anywhere makes one
+failing case pass and another fail. A 100 us clocked run with trapezoidal
+integration fails at ss_cold on a precharge edge every time, and gear
+integration passed at all three corners with the first-cut comparator.
+Voltage tolerance (vntol 10 uV) and MOS capacitors on the bias gate lines
+made the event rarer without removing it. The whole-receiver bench runs with
+trapezoidal integration, because gear damps the RF match, so it meets the
+same event.
+
+3.3 Mismatch of the trim DAC
+----------------------------
+
+The DAC units are written with ``m=2^k``, and the kit draws the width and
+length mismatch once per instance, not per unit. All 32 units of the top bit
+then share one draw, about 0.9 LSB sigma in the model against 0.16 LSB for
+32 independent units. Tt sample 4 of the offset bench kept code 31 over 32
+and left 1.3 mV. One instance per unit fixes the model at about twice the
+bench CPU, and is not done yet.
 
 4. Whole receiver
 =================
@@ -232,9 +318,112 @@ detector outn on bbamp1's inp so that the carrier raises a2. The benches
      - ``>`` in a control ``let`` is an output redirection in ngspice
      - ``gt`` and ``lt`` in every control expression
 
-WAKE_RESULTS
+4.3 Whole-receiver runs
+----------------------
+
+In the CI run of commit b43575d the wake bench at tt stopped at 79.5 us,
+inside the 64-slot settling wait, with a 1e-20 s timestep (section 3.2). No
+slot was judged, so the wake rows have no figure. The ss_cold and ff_hot runs
+were still going after an hour. An earlier tt run with the first-cut
+comparator (trapezoidal integration, reltol 1e-4) passed the same point and
+was stopped after an hour without a result.
+
+The supply-ramp bench (``ramp``) ran through at every corner in the same CI
+run. No quiet slot fired, but the search ended at null 0 with sat raised at
+tt, ss_cold and ff_hot (code 10 with the threshold), so the comparator was
+not trimmed. The bench now prints no figure when the search saturates, and
+the start-up case of the review stays open.
+
+The power bench gave 220 nW at tt (20 to 120 us, 20 clock periods, rst_n
+released and the logic in its settling wait).
+
+4.4 Integration and step control of the RF benches
+--------------------------------------------------
+
+Gear integration damps the match and must not be used under carrier.
+Trapezoidal integration with no maximum step lets the truncation-error
+control follow the carrier, about 22 points a period at reltol 1e-4 and 20 ns
+steps without it. A 2 us window of carrier on the whole receiver at tt gave
+the detector outputs below 3 us into the run, with the CPU time of each
+setting (``wkcost`` scratch runs, not in the tree):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - outp - outn after 2 us of carrier
+     - CPU
+   * - trap, reltol 1e-4
+     - 18.6 mV
+     - 423 s
+   * - trap, reltol 1e-4, 115 ps maximum step
+     - 18.7 mV
+     - 477 s
+   * - trap, reltol 3e-4
+     - 16.5 mV
+     - 265 s
+   * - trap, reltol 1e-3
+     - 10.2 mV
+     - 153 s
+   * - gear, reltol 1e-3
+     - 2.6 mV
+     - 128 s
+
+The wake bench runs at reltol 3e-4 (11 % low 2 us into the carrier, which
+errs against the mark), the rise and mds benches at 1e-4.
 
 5. Bench cost
 =============
 
-CPU_TABLE
+The table gives the wall time of each bench run in the CI run of commit
+b43575d, which ran its benches side by side on 8 cores with other work on
+the machine, so the CPU time of a run is at most its wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - rise
+     - 16.9 min
+     - 17.1 min
+     - 16.3 min
+   * - mds (CPU, from the bench)
+     - 21.5 min
+     - 22.1 min
+     - 20.0 min
+   * - trim
+     - 1.9 min (stopped)
+     - 3.8 min
+     - 3.9 min
+   * - offset, one sample
+     - 1.9 min
+     - 1.7 to 1.9 min
+     - 1.6 min
+   * - power
+     - 5.0 min
+     -
+     -
+   * - ramp
+     - 12.7 min
+     - 11.9 min
+     - 14.1 min
+   * - bbhp
+     - 1.7 min
+     - 2.0 min
+     - 1.8 min
+   * - stab1, stab2
+     - under 10 s
+     - under 10 s
+     - under 10 s
+   * - wake
+     - 5.0 min (stopped)
+     - over 60 min
+     - over 60 min
+
+The plan's 20 minutes for wake assumed 250 devices at one Newton iteration a
+point. The receiver has about 430 devices, 200 of them in detbias's replica
+stacks, and takes about three iterations a point, with 28 % of the points
+rejected by the truncation-error control under carrier.

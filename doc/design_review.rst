@@ -119,3 +119,18 @@ covers it. Figures come from the runs named in the design notes.
        more than 35 % undershoot after a single mark.
      - ``bbhp`` prints a2 at the last decision of a 60 us run. A whole-
        receiver case with a 60 us mark is not built (pending).
+
+2. Status
+=========
+
+The runs named above are in the tree, and their figures from the CI run of
+commit b43575d are in the design notes. R2, R4, R5 and R8 hold in those runs.
+R3 holds in ``trim`` at ss_cold and ff_hot and in ``sign`` (-11 to -12
+degrees at 20 kHz at every corner); the tt trim run stopped with a 1e-20 s
+timestep. R1, R6 and R9 need the whole-receiver run, which stopped at tt in
+the settling wait, so their checks in ``wake`` have not printed yet. R7
+holds at ss_cold and ff_hot (largest step 3.3 % and 3.1 % above the mean).
+C1 is open: after the supply ramp the search saturated at null 0 at every
+corner. C2 holds on bbamp2 alone at tt and ff_hot (31.3 and 20.5 mV at the
+last decision of a 60 us run) but not at ss_cold (7.5 mV against a 9 mV
+threshold), and the whole-receiver case is not built.
