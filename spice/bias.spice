@@ -28,11 +28,11 @@ XRcmp     cmp_s   vss  vss    rhigh w=0.5u l=3930u          ; 12.7 MOhm, 10 nA a
 * gate area also loads the inner nodes, which as twelve 10 um devices held
 * under 1 fF each and stopped transients with a 1e-20 s timestep.
 XMvu1  vu1 vcm vdd vdd sg13_lv_pmos w=0.15u l=40u           ; upper stack, narrow and long for 5 nA
-XMvu2  vu2 vcm vu1 vdd sg13_lv_pmos w=0.15u l=40u
-XMvu3  vcm vcm vu2 vdd sg13_lv_pmos w=0.15u l=40u
+XMvu2  vu2 vcm vu1 vdd sg13_lv_pmos w=0.15u l=40u   ; as XMvu1
+XMvu3  vcm vcm vu2 vdd sg13_lv_pmos w=0.15u l=40u   ; as XMvu1
 XMvl1  vl1 vss vcm vcm sg13_lv_pmos w=0.15u l=40u           ; lower stack, mirror image of the upper
-XMvl2  vl2 vss vl1 vcm sg13_lv_pmos w=0.15u l=40u
-XMvl3  vss vss vl2 vcm sg13_lv_pmos w=0.15u l=40u
+XMvl2  vl2 vss vl1 vcm sg13_lv_pmos w=0.15u l=40u   ; as XMvl1
+XMvl3  vss vss vl2 vcm sg13_lv_pmos w=0.15u l=40u   ; as XMvl1
 XCvcm  vcm vss cap_cmim w=25u l=25u                         ; 0.94 pF decoupling
 
 * ---------------------------------------------------------------- gate line decoupling
