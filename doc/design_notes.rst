@@ -58,7 +58,8 @@ The table lists each design failure met on the detector, its cause and the fix.
 1.3 Signal level
 ----------------
 
-The detector gives about 19 mV differential at -40 dBm, not the 90 mV of the
+The detector gives about 19 mV differential at -40 dBm (rise bench, CI run of
+commit b43575d: 19.2 mV at tt, 19.4 mV at ss_cold, 17.1 mV at ff_hot), not the 90 mV of the
 plan. The devices rectify in moderate inversion (0.66 of the weak-inversion
 current for the NMOS, 0.47 for the PMOS), the 7.5 fF coupling passes a third
 of the rf swing to the ladder, and the chip input is 12.4 kOhm in parallel
@@ -70,7 +71,8 @@ Rise time has margin, so a larger coupling capacitor is the next step.
 ----------------
 
 Halving the step (trtol 1 against 7, 2.03 times the points) on a -40 dBm
-detector transient at tt moved t90 from 1.1506 to 1.1487 us (0.17 %) and the
+detector transient at tt, in two scratch ngspice runs of the detector with its
+match and bias, moved t90 from 1.1506 to 1.1487 us (0.17 %) and the
 output from 19.53 to 19.73 mV (1.0 %), inside the 3 % bound. The runs took
 306 s and 605 s of CPU.
 
@@ -128,6 +130,20 @@ output from 19.53 to 19.73 mV (1.0 %), inside the 3 % bound. The runs took
      - at L = 2 um the 2.5 times mirrors ran at about 5.4
      - mirror ratio 1.5 at L = 4 um, 44 nA
 
+   * - a four-device series bleed sent the ss_cold operating point to a
+       false state (vcm 0.24 V)
+     - the stack's inner nodes had no defined level
+     - single long bleed devices
+   * - bbamp1's loop crossed at 176 kHz after the gain change
+     - bbamp2's 108 fF input capacitor loads bbamp1's output
+     - output mirrors at 2 times, 304 kHz at tt, at 63 nA instead of the
+       55 nA planned
+   * - a gmin of 1e-15 found the ss_cold operating point of the clocked
+       benches but stopped their transients with a 1e-20 s timestep
+     - the NaN event of section 3.2
+     - gmin 1e-15 only in the benches without a clock (rise, stab1, stab2,
+       sign and the mds decks that hold bbamp1)
+
 2.2 Switched-capacitor undershoot
 ---------------------------------
 
@@ -166,9 +182,9 @@ high-pass time constant is about 36 us, and the run's first two marks hold.
 -----------------------------------
 
 The bleeds of both stages first set high-pass corners of 9 to 11 kHz at
-ff_hot, because the replica devices did not match the bleed devices in W and
+ff_hot in per-stage .ac scratch runs, because the replica devices did not match the bleed devices in W and
 L, the PMOS replica's sink ran at 2.6 nA instead of 0.3 nA at 70 C, and the
-NMOS replica sat only 2 to 4 mV above vcm there. With replicas of 40 bleed
+NMOS replica sat only 2 to 4 mV above vcm there. In the same scratch runs, with replicas of 40 bleed
 units and 48 um bleed devices, bbamp1's 45-degree point is 149 Hz at tt,
 94 Hz at ss_cold and 494 Hz at ff_hot, and the phase of the chain at 20 kHz
 is -11 to -12 degrees at every corner, from the two closed loops.
@@ -246,7 +262,7 @@ timestep. With ngspice's debug output every retry reports a NaN on the
 first non-source node of the matrix (iref, so the bias block is named by
 accident), and floating-point traps place every invalid operation inside the
 PSP model. The event is chaotic: a change of a few fF anywhere makes one
-failing case pass and another fail. A 100 us clocked run with trapezoidal
+failing case pass and another fail. A scratch 100 us clocked run of strongarm, trimdac and bias with trapezoidal
 integration fails at ss_cold on a precharge edge every time, and gear
 integration passed at all three corners with the first-cut comparator.
 Voltage tolerance (vntol 10 uV) and MOS capacitors on the bias gate lines
@@ -260,8 +276,8 @@ same event.
 The DAC units are written with ``m=2^k``, and the kit draws the width and
 length mismatch once per instance, not per unit. All 32 units of the top bit
 then share one draw, about 0.9 LSB sigma in the model against 0.16 LSB for
-32 independent units. Tt sample 4 of the offset bench kept code 31 over 32
-and left 1.3 mV. One instance per unit fixes the model at about twice the
+32 independent units. In a ``signoff sim`` offset run at tt with the first-cut comparator, sample
+4 kept code 31 over 32 and left 1.3 mV. One instance per unit fixes the model at about twice the
 bench CPU, and is not done yet.
 
 4. Whole receiver
@@ -371,6 +387,47 @@ setting (``wkcost`` scratch runs, not in the tree):
 
 The wake bench runs at reltol 3e-4 (11 % low 2 us into the carrier, which
 errs against the mark), the rise and mds benches at 1e-4.
+
+
+4.5 Sensitivity bench
+---------------------
+
+The mds command bench runs the detector at -50 and -56 dBm (10 and 5 us of
+carrier), the chain's .ac gain and .noise with the clock parked, and the
+comparator's .noise at its balanced clock-high point over 1/(2 t_int), with
+t_int from a short comparator transient. Its failures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - detector output too low in the first draft
+     - gear integration damps the match
+     - trapezoidal integration with no maximum step
+   * - averages carried carrier ripple
+     - windows were not whole carrier periods
+     - the mean over exactly 40 periods, with a printed settling figure
+   * - gain printed twice and refused
+     - ``meas`` prints its own name as a figure
+     - the measure has another name than the figure
+   * - the comparator integral ended up to 11 % short
+     - a decade sweep ends at the last grid point below the stop frequency
+     - the grid is placed so that its last point is 1/(2 t_int)
+   * - a failed deck was reported under the name of the deck stopped
+       because of it
+     - the runner kept the last reason
+     - the first reason is kept
+   * - a good operating point counted as failed
+     - a "singular matrix" warning during gmin stepping, before source
+       stepping converged
+     - a failed operating point is judged by the fall-back to a transient
+       one and by the bias range checks instead
+   * - no operating point at ss_cold
+     - bbamp1's bleeds carry less current than its input leakage at 0 C
+     - gmin 1e-15 in the decks that hold bbamp1
 
 5. Bench cost
 =============
