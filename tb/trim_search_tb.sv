@@ -108,10 +108,19 @@ module trim_search_tb;
             check(code == 6'(target - 1), $sformatf("null %0d", target - 1));
         end
 
-        // release swept over +-100 ns around a rising edge: same code, same slots
+        // release swept over +-100 ns around a falling edge, where the flops
+        // sample: same code, same slots
         base = base + 100 * PERIOD;
-        run_search(base + 4500.0, 40, 7, ref_slots);
+        run_search(base + 3250.0, 40, 7, ref_slots);
         expected = code;
+        for (int offset = -100; offset <= 100; offset += 5) begin
+            base = base + 100 * PERIOD;
+            run_search(base + 7000.0 + offset, 40, 7, slots);
+            check(code == 6'(expected) && slots == ref_slots,
+                  $sformatf("release %0d ns from a falling edge", offset));
+        end
+
+        // the same sweep around a rising edge
         for (int offset = -100; offset <= 100; offset += 10) begin
             base = base + 100 * PERIOD;
             run_search(base + 4500.0 + offset, 40, 7, slots);
