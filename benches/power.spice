@@ -3,6 +3,7 @@
 .include $ROOT/spice/wakerx.spice
 .include $ROOT/benches/match.spice
 .include $ROOT/benches/searchlogic.spice
+.include $ROOT/benches/clockbreak.spice
 
 * ---------------------------------------------------------------- schedule
 * rst_n rises in the middle of a clock-low phase and the logic settles for

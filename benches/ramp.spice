@@ -3,6 +3,7 @@
 .include $ROOT/spice/wakerx.spice
 .include $ROOT/benches/match.spice
 .include $ROOT/benches/searchlogic.spice
+.include $ROOT/benches/clockbreak.spice
 
 * ---------------------------------------------------------------- schedule
 * vdd rises from 0 V in 10 us with the clock running from the start. rst_n
@@ -43,7 +44,7 @@ Vrst    rst_n 0 pwl(0 0 {t_rst} 0 {t_rst+20n} {vdd_dig})
 set num_threads=1
 option method=gear
 
-save v(vdd) v(dout) v(done) v(sat) v(clk) v(xdut.a2) v(xdut.vcm) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(vdd) v(dout) v(done) v(sat) v(clk) v(xdut.a2) v(xdut.ref) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 20n 423u uic
 
 * ---------------------------------------------------------------- judged window
@@ -61,14 +62,16 @@ while slot lt 8
   let quiet_fired = quiet_fired + (dout_k gt half)
   let slot = slot + 1
 end
-meas tran a2_end  find v(xdut.a2)  at=419.5u
-meas tran vcm_end find v(xdut.vcm) at=419.5u
-let a2_quiet_mv = 1000*(a2_end - vcm_end)
+meas tran a2_end  find v(xdut.a2)  at=419.49u
+meas tran ref_end find v(xdut.ref) at=419.49u
+let diff_quiet_mv = 1000*(a2_end - ref_end)
+let null_code = code_v - 10
 
 echo "code = $&code_v"
+echo "null_code = $&null_code"
 let sat_flag = sat_v gt half
 echo "sat = $&sat_flag"
-echo "a2_quiet_mv = $&a2_quiet_mv"
+echo "diff_quiet_mv = $&diff_quiet_mv"
 * A saturated search left the comparator untrimmed, so its quiet slots say
 * nothing about the start-up.
 if done_v gt half

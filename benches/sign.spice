@@ -26,22 +26,22 @@ Rdetn  srcn outn 1.6meg
 Vclk   clkg 0 0
 Rclk   clkg clk 1k
 Xamp1  outn outp a1 vcm ib_amp1 vdd 0 bbamp1
-Xamp2  a1 a2 vcm clk ib_amp2 vdd 0 bbamp2
-Xcmp   a2 vcm clk dout cxp cxn ib_cmp vdd 0 strongarm
+Xamp2  a1 a2 ref vcm clk ib_amp2 vdd 0 bbamp2
+Xcmp   a2 ref clk dout cxp cxn ib_cmp vdd 0 strongarm
 
 * The bleeds run at a few pA, so the default 1 pS gmin steps fail to find
 * the operating point at ss_cold. A smaller gmin lets the stepping converge.
 .option method=gear gmin=1e-15
 .control
 set num_threads=1
-save v(outp) v(outn) v(a2) v(vcm)
+save v(outp) v(outn) v(a2) v(ref) v(vcm)
 op
 if abs(v(a2) - v(vcm)) > 0.05
   echo "sign: operating point off, a2 - vcm =" $&v(a2) $&v(vcm)
   quit 1
 end
 ac dec 20 100 1meg
-let h = (v(a2) - v(vcm))/(v(outp) - v(outn))
+let h = (v(a2) - v(ref))/(v(outp) - v(outn))
 let hmag = mag(h)
 let hph = 180/pi*cph(h)
 meas ac gain find hmag at=20k

@@ -28,8 +28,8 @@ Iinj   0 nota dc 0 ac 0
 * ---------------------------------------------------------------- next stage as load, clock held low
 Vclk   clkg 0 0
 Rclk   clkg clk 1k
-Xamp2  nfb a2 vcm clk ib_amp2 vdd 0 bbamp2
-Xcmp   a2 vcm clk dout cxp cxn ib_cmp vdd 0 strongarm          ; comparator on a2, clock held low
+Xamp2  nfb a2 ref vcm clk ib_amp2 vdd 0 bbamp2
+Xcmp   a2 ref clk dout cxp cxn ib_cmp vdd 0 strongarm          ; comparator on a2, clock held low
 
 * The bleeds run at a few pA, so the default 1 pS gmin steps fail to find
 * the operating point at ss_cold. A smaller gmin lets the stepping converge.

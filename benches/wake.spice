@@ -3,12 +3,14 @@
 .include $ROOT/spice/wakerx.spice
 .include $ROOT/benches/match.spice
 .include $ROOT/benches/searchlogic.spice
+.include $ROOT/benches/clockbreak.spice
 
 * ---------------------------------------------------------------- schedule
 * Slots are 5 us. clk rises 4.5 us into a slot (decision) and falls 2.0 us
 * into the next (the logic samples dout and moves the code). rst_n rises in
 * the middle of a clock-low phase. With 64 settling slots the search is done
-* at 372 us, and the judged sequence starts at the next slot boundary.
+* at 372 us, and the judged window starts at the next slot boundary: four
+* quiet slots, a 20 us mark, four quiet slots.
 .param t_rst    = 8.25u
 .param t_judge  = 375u
 .param t_mark   = {t_judge + 20u}
@@ -55,25 +57,41 @@ set num_threads=1
 
 * Trapezoidal integration keeps the match's amplitude (gear damps it), and
 * with no maximum step the truncation-error control follows the carrier only
-* while it is on. reltol 3e-4 costs 0.6 of the time of 1e-4 and gives about
-* 11 % less detector output 2 us into the carrier, which errs against the
-* mark. The rise and mds benches keep 1e-4.
+* while it is on.
 option method=trap
 option reltol=3e-4
 
-save v(vdd) v(dout) v(done) v(sat) v(clk) v(xdut.a2) v(xdut.vcm) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 20n 440u
+save v(vdd) v(dout) v(done) v(sat) v(clk) v(xdut.a2) v(xdut.ref) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 20n 436u
+rusage totaltime
 
-* ---------------------------------------------------------------- judged window
-* Decisions fall 4.5 us into slots 0 to 11 of the window. dout is read 2.4 us
-* later, just ahead of the falling edge where the logic samples it.
+* ---------------------------------------------------------------- search result
 let half = v(vdd)[0] / 2
 meas tran done_v find v(done) at=375u
 meas tran sat_v  find v(sat)  at=375u
 let code = (v(code5) gt half)*32 + (v(code4) gt half)*16 + (v(code3) gt half)*8 + (v(code2) gt half)*4 + (v(code1) gt half)*2 + (v(code0) gt half)
 meas tran code_v find code at=375u
+let null_code = code_v - 10
 
-* exactly 12 decisions in the window
+* ---------------------------------------------------------------- trip point
+* The comparator sees a2 - ref. At the null code it trips at the rest level
+* of a2 - ref during the search (within one step), and the threshold code
+* adds ten steps of the nominal 0.86 mV.
+let diff = v(xdut.a2) - v(xdut.ref)
+let rest_sum = 0
+let k = 0
+while k lt 6
+  let t_dec = 344.49e-6 + k*5e-6
+  meas tran diff_k find diff at=$&t_dec
+  let rest_sum = rest_sum + diff_k
+  let k = k + 1
+end
+let rest_mv = 1000*rest_sum/6
+let trip_mv = rest_mv + 10*0.86
+
+* ---------------------------------------------------------------- judged window
+* Decisions fall 4.5 us into slots 0 to 11 of the window. dout is read 2.4 us
+* later, just ahead of the falling edge where the logic samples it.
 let edge12 = -1
 let edge13 = -1
 meas tran edge12 when v(clk)=$&half rise=12 from=375u to=435u
@@ -95,29 +113,37 @@ while slot lt 12
   let slot = slot + 1
 end
 
-* margins against the trip point, taken as vcm plus the threshold code times
-* the nominal 0.86 mV step
-let step_mv = 0.86
-meas tran a2_last  find v(xdut.a2) at=414.5u
-meas tran vcm_last find v(xdut.vcm) at=414.5u
-meas tran a2_first find v(xdut.a2) at=419.5u
-meas tran vcm_first find v(xdut.vcm) at=419.5u
-let a2_mark_mv = 1000*(a2_last - vcm_last)
-let margin_mark_mv  = a2_mark_mv - 10*step_mv
-let margin_quiet_mv = 10*step_mv - 1000*(a2_first - vcm_first)
+* ---------------------------------------------------------------- margins
+* a2 - ref just ahead of the last mark decision and of the first quiet one
+meas tran diff_last  find diff at=414.49u
+meas tran diff_first find diff at=419.49u
+let mark_mv = 1000*diff_last - rest_mv
+let margin_mark_mv  = 1000*diff_last - trip_mv
+let margin_quiet_mv = trip_mv - 1000*diff_first
 
-echo "code = $&code_v"
+* ---------------------------------------------------------------- figures
 let sat_flag = sat_v gt half
+echo "code = $&code_v"
+echo "null_code = $&null_code"
 echo "sat = $&sat_flag"
-if done_v gt half & edge12 gt 0 & edge13 lt 0
-  echo "decisions = 12"
-  echo "a2_mark_mv = $&a2_mark_mv"
-  echo "margin_mark_mv = $&margin_mark_mv"
-  echo "margin_quiet_mv = $&margin_quiet_mv"
-  echo "mark_fired = $&mark_fired"
-  echo "quiet_fired = $&quiet_fired"
+echo "rest_mv = $&rest_mv"
+if done_v lt half
+  echo "wake: the search was not done before the judged window"
 else
-  echo "wake: search not done before the judged window, or not 12 decisions in it"
+  if sat_flag gt 0
+    echo "wake: the search ended saturated, so the comparator is not trimmed"
+  else
+    if edge12 gt 0 & edge13 lt 0
+      echo "decisions = 12"
+      echo "mark_mv = $&mark_mv"
+      echo "margin_mark_mv = $&margin_mark_mv"
+      echo "margin_quiet_mv = $&margin_quiet_mv"
+      echo "mark_fired = $&mark_fired"
+      echo "quiet_fired = $&quiet_fired"
+    else
+      echo "wake: the judged window does not hold exactly 12 decisions"
+    end
+  end
 end
 .endc
 

@@ -257,18 +257,25 @@ is -11 to -12 degrees at every corner, from the two closed loops.
 3.2 Numerical failures
 ----------------------
 
-Clocked transients of the comparator stop now and then with a 1e-20 s
-timestep. With ngspice's debug output every retry reports a NaN on the
-first non-source node of the matrix (iref, so the bias block is named by
-accident), and floating-point traps place every invalid operation inside the
-PSP model. The event is chaotic: a change of a few fF anywhere makes one
-failing case pass and another fail. A scratch 100 us clocked run of strongarm, trimdac and bias with trapezoidal
-integration fails at ss_cold on a precharge edge every time, and gear
-integration passed at all three corners with the first-cut comparator.
-Voltage tolerance (vntol 10 uV) and MOS capacitors on the bias gate lines
-made the event rarer without removing it. The whole-receiver bench runs with
-trapezoidal integration, because gear damps the RF match, so it meets the
-same event.
+Clocked transients stopped now and then with a 1e-20 s timestep (the first
+cut's trim run at tt at code 30, offset samples 8 at tt and 4 at ff_hot, and
+the wake run at tt at 79.5 us). The cause is numerical, not a NaN inside the
+model. The kit's PSP103 has no voltage limiting, so nothing bounds a
+device's voltage change between Newton iterations. A step that is long
+against a fast event (the clock buffer crossing its trip point, a latch
+regenerating, a precharge) lets Newton run nodes to tens of volts, and
+ngspice then retries the shorter step from the failed iterate instead of the
+last accepted point. The voltages grow to 1e15 V and a NaN follows. The
+first NaN came from the vcm divider, and the node named in the message (iref)
+is only the first node of the matrix. The earlier reading of a chaotic NaN
+inside the model on iref was wrong.
+
+Every clocked bench now bounds its step across each clock edge. The short
+comparator transients take a 2 ns maximum step across the decision. The
+long benches include benches/clockbreak.spice, a bench-only PWL source that
+puts an ngspice breakpoint every 2 ns for 30 ns after each clk rise and
+fall, which costs far fewer points than a global 2 ns bound (about four
+times the points).
 
 3.3 Mismatch of the trim DAC
 ----------------------------

@@ -120,7 +120,153 @@ covers it. Figures come from the runs named in the design notes.
      - ``bbhp`` prints a2 at the last decision of a 60 us run. A whole-
        receiver case with a 60 us mark is not built (pending).
 
-2. Status
+2. Review of the first cut
+==========================
+
+The first landed circuit was read as netlists and waveforms, its short
+benches were rerun, and four questions were worked in scratch decks: the
+comparator driven by the real chain, the cause of the stopped transients,
+the CPU of the whole-receiver run, and the detector output against the
+detector theory of the dissertation (sections 2.3 to 2.7 and 4.4). The
+table gives each finding with its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The comparator never fires in the assembled chain. At each clk rise
+       the input pair takes its gate charge from a2, which drops 47 to
+       62 mV while vcm drops 3 to 5 mV, so the comparator sits about 35 mV
+       off and the search ends at code 0 with sat.
+     - high
+     - bbamp2 carries a replica of its OTA and feedback loop whose output
+       ref drives inn, so the kick and a2's rest shift are common-mode.
+       The replica's input capacitor (50 fF to vcm) matches the recovery
+       of the main loop, whose input capacitor sees a1.
+     - ``kick`` prints the rest difference and the differential kick at
+       the decision at every corner. ``trim`` and ``offset`` drive the
+       comparator from bbamp2's out and ref and load it with trimdac.
+       ``offset``, ``ramp`` and ``wake`` print the null code.
+   * - F2
+     - Clocked transients stop with a 1e-20 s timestep (trim at tt,
+       offset samples, wake at tt at 79.5 us).
+     - high
+     - The step is bounded across every clock edge: breakpoints every 2 ns
+       for 30 ns after each edge (benches/clockbreak.spice) in the long
+       benches, a 2 ns maximum step in the short comparator transients.
+       Design notes section 3.2 gives the cause.
+     - ``trim`` at tt, ``offset`` at every sample, ``ramp`` and ``wake``
+       at every corner run through in CI.
+   * - F3
+     - wake costs 86 CPU-minutes a corner at tt and over an hour at the
+       other corners.
+     - high
+     - Replica stacks of about 20 longer devices in detbias, breakpoints
+       only at the clock edges, no global maximum step.
+     - The cost table of the final CI run in the design notes.
+   * - F4
+     - rise cannot fail, because its carrier lasts 3 us and its final
+       value is an average over 2.8 to 3.2 us.
+     - high
+     - About 6 us of carrier at each power, and no figure unless the last
+       microsecond moves by under 1 % of the step.
+     - ``rise`` at every corner, and a patched run with R_D four times too
+       high, recorded in the design notes.
+   * - F5
+     - wake prints its figures whenever done is high, even with sat set,
+       and takes its margins from vcm and a nominal step.
+     - high
+     - No figure unless done is high and sat is low. The trip point is
+       taken from the rest of a2 - ref during the search plus the
+       threshold code, and the margins have rows.
+     - ``wake`` at every corner, rows ``wake_margin_mark`` and
+       ``wake_margin_quiet``.
+   * - F6
+     - The detector gives 19 mV at -40 dBm, and mds is -49.0 dBm at
+       ff_hot.
+     - medium
+     - Detector levers of the plan's detector section, paid for by the
+       rise margin, and a baseband band edge near 100 kHz.
+     - ``mds`` at every corner with at least 1 dB of margin.
+   * - F7
+     - The comparator tail stops before regeneration has ended, so op
+       parks at mid-rail and the latch is set from half-swing nodes.
+     - medium
+     - The tail stops only once set or reset has reached full swing.
+     - ``trim`` prints the levels of op and on at the end of evaluation.
+   * - F8
+     - The DAC units written with m= share one mismatch draw a bit.
+     - medium
+     - Kept, because one instance a unit adds about 115 devices to every
+       clocked run. The offset figure is pessimistic for the DAC's
+       mismatch, as the design notes and the datasheet say.
+     - ``offset`` on 20 seeds at every corner.
+   * - F9
+     - The reset test swept the release around a rising clock edge, but
+       the flops run on the falling edge.
+     - medium
+     - The release is swept over plus and minus 100 ns around a falling
+       edge as well.
+     - tb/trim_search_tb.sv, run by pytest.
+   * - F10
+     - The R1 margins, the R3 phase and the R5 g_ds ratio had no rows,
+       and the README quoted figures from void runs.
+     - medium
+     - Rows for each, and no figure from a void run in any document.
+     - ``signoff run``, rows ``wake_margin_*``, ``sign_phase`` and
+       ``gds_ratio``.
+
+3. Review of the revised plan
+=============================
+
+The corrected plan was reviewed once more against the specification, with
+arithmetic and ``signoff validate``. Each finding below is fixed in the plan
+or in the work that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 52
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+   * - P1
+     - The CPU table summed to 407 CPU-minutes, not 330, and left out the
+       faults and the detector's own configuration.
+     - high
+     - The table is itemised at about 400 CPU-minutes, 50 to 60 minutes
+       on 8 cores.
+   * - P2
+     - One instance per DAC unit adds 115 devices and takes wake past its
+       40 CPU-minutes.
+     - high
+     - The DAC keeps m= with a stated pessimistic offset figure (F8).
+   * - P3
+     - The null window leaves 16.4 mV of total offset at the step floor,
+       and the systematic part had no budget.
+     - high
+     - Systematic offset at most 4 mV at every corner and random sigma at
+       most 3 mV. The trim range is measured from the centre code.
+   * - P4
+     - A circuit fault in the detector could not move a figure of the
+       model once the detector is simulated from its layout.
+     - medium
+     - The circuit fault goes into a schematic block that the model reads.
+   * - P5
+     - A row still unmet after three attempts can stand at a release only
+       with a mark in the locked file.
+     - medium
+     - The three attempts go in the design notes and the row stays in
+       signoff/pending.
+
+4. Status
 =========
 
 The runs named above are in the tree, and their figures from the CI run of

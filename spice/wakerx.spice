@@ -11,12 +11,13 @@ Xdet     rf outp outn vref vbn vbp vdd vss detector
 
 * ---------------------------------------------------------------- baseband
 * bbamp1 gives vcm + G1 (inp - inn) and bbamp2 inverts, so outn goes to the
-* inp side. The carrier then lowers a1 and raises a2.
+* inp side. The carrier then lowers a1 and raises a2. ref is bbamp2's
+* replica output, which rests with a2 and takes the same comparator kick.
 Xamp1    outn outp a1 vcm ib_amp1 vdd vss bbamp1
-Xamp2    a1 a2 vcm clk ib_amp2 vdd vss bbamp2
+Xamp2    a1 a2 ref vcm clk ib_amp2 vdd vss bbamp2
 
 * ---------------------------------------------------------------- comparator and trim
-Xcmp     a2 vcm clk dout xp xn ib_cmp vdd vss strongarm
+Xcmp     a2 ref clk dout xp xn ib_cmp vdd vss strongarm
 Xdac     xp xn code5 code4 code3 code2 code1 code0 vdd vss trimdac
 
 * ---------------------------------------------------------------- wire estimates
@@ -25,6 +26,7 @@ Cw_outp  outp  vss 3f
 Cw_outn  outn  vss 3f
 Cw_a1    a1    vss 5f
 Cw_a2    a2    vss 5f
+Cw_ref   ref   vss 5f
 Cw_vcm   vcm   vss 10f
 Cw_vref  vref  vss 5f
 Cw_vbn   vbn   vss 5f
