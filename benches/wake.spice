@@ -15,7 +15,7 @@
 .param t_judge  = 375u
 .param t_mark   = {t_judge + 20u}
 .param t_quiet  = {t_mark + 20u}
-.param t_stop   = {t_quiet + 21u}
+.param t_stop   = {t_quiet + 22u}
 .param edge     = 50n
 .param p_mark   = 1e-7
 .param a_mark   = {2*sqrt(2*50*p_mark)}
@@ -62,7 +62,7 @@ option method=trap
 option reltol=3e-4
 
 save v(vdd) v(dout) v(done) v(sat) v(clk) v(xdut.a2) v(xdut.ref) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 20n 436u
+tran 20n 437u
 rusage totaltime
 
 * ---------------------------------------------------------------- search result

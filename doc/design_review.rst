@@ -266,7 +266,81 @@ or in the work that followed.
      - The three attempts go in the design notes and the row stays in
        signoff/pending.
 
-4. Status
+4. Review of the replica output stage
+=====================================
+
+The plan was changed for F1: bbamp2 gained the port ref, the output of a
+replica of its OTA and feedback loop, and the comparator's inn moved from
+vcm to ref. The changed plan was reviewed by a reviewer who had no part in
+it and read only the specification and the plan, with arithmetic and small
+numpy models and no SPICE. The table gives each finding and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - With 50 fF on the replica's input the replica loop closes at about
+       166 kHz against 100 kHz for the main loop, so the model left +2.3 to
+       +4.7 mV of differential kick at the decision, most of the 4 mV
+       systematic budget.
+     - high
+     - Kept at 50 fF, because the kick bench measures the whole chain:
+       0.81 mV at tt, 2.68 mV at ss_cold and 1.03 mV at ff_hot, against
+       2.96 mV with 108 fF and 4.02 mV with 22 fF at tt. A sweep of 70
+       and 90 fF was not run.
+     - ``kick`` at every corner, row ``kick_offset``.
+   * - Q2
+     - The replica amplifier had no stability row.
+     - medium
+     - stab2 opens the replica loop as well.
+     - Row ``stab2_ref`` (84 to 89 degrees in the runs of section 4 of
+       the design notes).
+   * - Q3
+     - The random-offset budget left out the replica OTA and the
+       mismatch of the two switched capacitors' charge injection, about
+       3.7 mV sigma in all against 3 mV.
+     - medium
+     - Judged on the mismatch samples rather than by hand.
+     - ``offset`` on 20 seeds at every corner prints the null of each
+       sample.
+   * - Q4
+     - A trim bench that runs bbamp2 for every code costs far more than
+       the plan's 5 CPU-minutes a corner, and the offset bench's
+       settling wait costs more than 1.5 minutes a sample.
+     - medium
+     - The trim and offset benches are sized to their measured cost.
+     - The cost table in the design notes.
+   * - Q5
+     - With a 0.2 V mark and a detector fall of 4 us, a2 - ref at the
+       first quiet decision reaches 13.9 mV, above the trip. The fall is
+       budgeted at tt only.
+     - medium
+     - The rise bench prints the fall at every corner, and the wake
+       bench prints the margin at the first quiet decision.
+     - ``rise`` (``fall_us``) and ``wake`` (``margin_quiet_mv``) at every
+       corner.
+   * - Q6
+     - The replica's own noise appears at inn, and .noise cannot see the
+       switched capacitor's kT/C noise with the clock parked.
+     - low
+     - The mds bench takes the chain noise as that of a2 - ref with the
+       replica in place. The kT/C term is not in the estimate.
+     - ``mds``. The missing kT/C term is stated in the design notes.
+   * - Q7
+     - An offset bench that drives bbamp2 from a source unlike bbamp1
+       can see a different systematic offset from the receiver.
+     - low
+     - The systematic offset is judged in the kick bench, which drives
+       bbamp2 through bbamp1.
+     - ``kick``.
+
+5. Status
 =========
 
 The runs named above are in the tree, and their figures from the CI run of
