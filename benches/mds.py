@@ -23,11 +23,15 @@ CARRIER_HZ = 433.92e6
 
 # ---------------------------------------------------------------- transients
 # The specification's point runs 10 us of carrier. The second point only
-# fixes the power-law slope, and the detector settles within 3 us, so 5 us
-# of carrier is enough there.
+# fixes the power-law slope, and the detector settles within 4 us, so 5 us
+# of carrier is enough there. Its level may still move by 3 % in the last
+# microsecond, because 3 % there moves the estimate by under 0.05 dB. At
+# ff_hot the bias lines drift under carrier, and the -56 dBm level falls by
+# about 1 % a microsecond after its peak.
 POWER_DBM = -50.0
 SLOPE_DBM = -56.0
 CARRIER_US = {POWER_DBM: 10.0, SLOPE_DBM: 5.0}
+SETTLE_LIMIT = {POWER_DBM: 0.01, SLOPE_DBM: 0.03}
 CARRIER_START_US = 0.2
 AVERAGE_PERIODS = 40        # whole carrier periods, so the ripple cancels
 SETTLE_LOOKBACK_US = 1.0
@@ -162,8 +166,8 @@ Xbias    iref ib_det ib_amp1 ib_amp2 ib_cmp vcm vdd 0 bias
 Xdetbias ib_det vref vbn vbp vdd 0 detbias
 Xdet     rf outp outn vref vbn vbp vdd 0 detector
 Xamp1    outn outp a1 vcm ib_amp1 vdd 0 bbamp1
-Xamp2    a1 a2 vcm clk ib_amp2 vdd 0 bbamp2
-Xcmp     a2 vcm clk dout xp xn ib_cmp vdd 0 strongarm
+Xamp2    a1 a2 ref vcm clk ib_amp2 vdd 0 bbamp2
+Xcmp     a2 ref clk dout xp xn ib_cmp vdd 0 strongarm
 Xdac     xp xn vdd 0 0 0 0 0 vdd 0 trimdac
 
 * Clock held low: the sample switch of bbamp2 conducts and the dump switch
@@ -180,17 +184,19 @@ Iinn     outn 0 dc 0 ac 0.5
 set num_threads=1
 op
 let vdd_now = v(vdd)
-{bias_check(CHAIN_CHECKS + [("v(a2) > 0.2*vdd_now & v(a2) < 0.8*vdd_now", "a2")])}
+{bias_check(CHAIN_CHECKS + [("v(a2) > 0.2*vdd_now & v(a2) < 0.8*vdd_now", "a2"),
+                              ("v(ref) > 0.2*vdd_now & v(ref) < 0.8*vdd_now", "ref")])}
 
+* The comparator decides on a2 - ref, so the replica's own noise counts.
 ac dec 20 1k 100Meg
-let g = mag((v(a2) - v(vcm)) / (v(outp) - v(outn)))
+let g = mag((v(a2) - v(ref)) / (v(outp) - v(outn)))
 let g20k = -1
 meas ac g20k find g at=20k
 if g20k > 0
   echo "gain = $&g20k"
 end
 
-noise v(a2, vcm) Iinp dec {CHAIN_POINTS} {BAND_LOW:g} {BAND_HIGH:g}
+noise v(a2, ref) Iinp dec {CHAIN_POINTS} {BAND_LOW:g} {BAND_HIGH:g}
 setplot noise2
 let chain_v2 = onoise_total^2
 echo "chain_v2 = $&chain_v2"
@@ -355,6 +361,9 @@ def estimate(env):
         except Exception as error:
             runner.stop_all(str(error))
             raise BenchError(runner.failed) from error
+
+    for dbm, level in ((POWER_DBM, point), (SLOPE_DBM, slope)):
+        mdscalc.check_settled(level["detector_v"], level["settle_v"], SETTLE_LIMIT[dbm])
 
     noise_rms = mdscalc.total_noise(chain["chain_v2"], comparator["comparator_v2"])
     mds = mdscalc.mds_dbm(POWER_DBM, point["detector_v"], SLOPE_DBM, slope["detector_v"],

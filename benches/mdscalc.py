@@ -50,6 +50,20 @@ def fit_power_law(p1_watts, v1, p2_watts, v2):
     return a, b
 
 
+# A transient level counts as final when its mean one microsecond earlier is
+# within this share of the level.
+SETTLE_LIMIT = 0.01
+
+
+def check_settled(level_v, move_v, limit=SETTLE_LIMIT):
+    """Raise unless a detector level moved by less than limit of itself."""
+    if not (math.isfinite(level_v) and math.isfinite(move_v)) or level_v <= 0:
+        raise ValueError(f"detector level {level_v} V with a move of {move_v} V is not a settled output")
+    if abs(move_v) >= limit * level_v:
+        raise ValueError(f"detector output still moves by {100 * abs(move_v) / level_v:.2f} % "
+                         f"of its level in the last microsecond (at most {100 * limit:g} %)")
+
+
 def noise_bandwidth(t_int, band_low):
     """Noise bandwidth 1 / (2 t_int) of a comparator that integrates for t_int."""
     if not t_int > 0:

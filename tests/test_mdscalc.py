@@ -152,3 +152,16 @@ def test_decade_start_lands_on_the_top():
         mdscalc.decade_start(1e6, 4e3, 20)
     with pytest.raises(ValueError):
         mdscalc.decade_start(4e3, 1e6, 0)
+
+
+def test_check_settled():
+    mdscalc.check_settled(3.1e-3, 2e-5)
+    mdscalc.check_settled(3.1e-3, -2e-5)
+    # 2 % left to go, or a level that fell, is not final
+    with pytest.raises(ValueError, match="still moves"):
+        mdscalc.check_settled(3.1e-3, 6.2e-5)
+    with pytest.raises(ValueError, match="still moves"):
+        mdscalc.check_settled(3.1e-3, -6.2e-5)
+    for level, move in ((0.0, 0.0), (-3e-3, 1e-6), (float("nan"), 0.0), (3e-3, float("nan"))):
+        with pytest.raises(ValueError):
+            mdscalc.check_settled(level, move)
