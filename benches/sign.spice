@@ -32,6 +32,10 @@ Xcmp   a2 ref clk dout cxp cxn ib_cmp vdd 0 strongarm
 * The bleeds run at a few pA, so the default 1 pS gmin steps fail to find
 * the operating point at ss_cold. A smaller gmin lets the stepping converge.
 .option method=gear gmin=1e-15
+
+* At ss_cold the operating point also has a false state with vcm near
+* 0.25 V, so the solver starts from the real one.
+.nodeset v(vcm)={vdd/2} v(a1)={vdd/2} v(a2)={vdd/2} v(ref)={vdd/2}
 .control
 set num_threads=1
 save v(outp) v(outn) v(a2) v(ref) v(vcm)

@@ -1,6 +1,7 @@
-* ---- trim.spice : trip point of every trim code ----
+* ---- trim.spice : trip point against trim code, carry steps ----
 
 .include $ROOT/spice/bias.spice
+.include $ROOT/spice/bbamp2.spice
 .include $ROOT/spice/strongarm.spice
 .include $ROOT/spice/trimdac.spice
 
@@ -11,13 +12,25 @@ Vdig    vdig  0 {vdd_dig}
 Iref    vdd   iref 10n
 Xbias   iref ib_det ib_amp1 ib_amp2 ib_cmp vcm vdd 0 bias
 
-* The other block currents are held at vdd as their consumers would hold them.
+* The detector and first-stage currents are held at vdd as their consumers
+* would hold them.
 Vhdet   ib_det  vdd 0
 Vhamp1  ib_amp1 vdd 0
-Vhamp2  ib_amp2 vdd 0
+
+* ---------------------------------------------------------------- source and second stage
+* Rsrc stands for the output resistance of the first baseband stage, so the
+* comparator sees bbamp2's out on inp and its replica ref on inn, as in the
+* receiver. Vsig steps once, 4 us ahead of the decision, and bbamp2 carries
+* the step to a2 with its clock parked low.
+Vsig    sig   vcm pulse(0 0 10n 20n 20n 100u 200u)
+Rsrc    sig   a1 1meg
+Cw_a1   a1    0 5f
+Xamp2   a1 a2 ref vcm clk ib_amp2 vdd 0 bbamp2
+Cw_a2   a2    0 5f
+Cw_ref  ref   0 5f
 
 * ---------------------------------------------------------------- device under test
-Xcmp    inp vcm clk dout xp xn ib_cmp vddc 0 strongarm
+Xcmp    a2 ref clk dout xp xn ib_cmp vddc 0 strongarm
 Xdac    xp xn code5 code4 code3 code2 code1 code0 vddc 0 trimdac
 Cload   dout  0 2f                         ; logic flop input
 
@@ -25,11 +38,8 @@ Cload   dout  0 2f                         ; logic flop input
 * cleared.
 .ic v(dout)=0
 
-* ---------------------------------------------------------------- stimulus
-* Rsrc stands for the output resistance of the second baseband stage.
-Vdiff   inps  vcm dc 0 ac 1
-Rsrc    inps  inp 300k
-Vclk    clks  0 pulse(0 {vdd_dig} 20n 20n 20n 2.48u 5u)
+* ---------------------------------------------------------------- clock and code pins
+Vclk    clks  0 pulse(0 {vdd_dig} 3.99u 20n 20n 2.48u 5u)
 Rclk    clks  clk 1k
 Vc5     code5 0 dc 0
 Vc4     code4 0 dc 0
@@ -38,17 +48,26 @@ Vc2     code2 0 dc 0
 Vc1     code1 0 dc 0
 Vc0     code0 0 dc 0
 
+* ---------------------------------------------------------------- step bounds
+* The run holds its step to 2 ns. Across the clk rise the minimum inverters
+* of the clock buffers switch in a fraction of that, so a breakpoint every
+* 2 ns for 30 ns after the rise also cuts the first step after each one.
+Vbkp    bkp   0 pwl(
++ 0 0 3990n 0 3992n 0.001 3994n 0 3996n 0.001 3998n 0 4000n 0.001 4002n 0
++ 4004n 0.001 4006n 0 4008n 0.001 4010n 0 4012n 0.001 4014n 0 4016n 0.001 4018n 0
++ 4020n 0.001 4022n 0 )
+Rbkp    bkp   0 1k
+
 .control
 set num_threads=1
 set noinit
 option method=gear
 option itl4=50
 
-* Truncation error is held tighter than the default (trtol 7). At the
-* default, ss_cold evaluations stopped at a 1e-20 s timestep on iref and
-* on ib_cmp at the decision edge.
-option trtol=1
-save v(dout) v(vdig) v(vcm) v(vdd) v(clk) i(vddc) i(vdiff)
+* bbamp2's bleeds run at a few pA, so the default 1 pS gmin steps fail to
+* find the operating point at ss_cold. A smaller gmin lets them converge.
+option gmin=1e-15
+save v(dout) v(vdig) v(vcm) v(vdd) v(a2) v(ref) v(xcmp.op) v(xcmp.on) v(clk)
 
 * Every vector lives in the const plot, because each analysis makes a new
 * current plot. Analysis plots are destroyed after use.
@@ -56,10 +75,11 @@ setplot const
 let vhigh = 0
 let vcmop = 0
 let vddop = 0
-let cin = 0
 let level = 0
+let diff = 0
+let opv = 0
+let onv = 0
 let tdec = 0
-let ivddc = 0
 
 * ---------------------------------------------------------------- operating point
 op
@@ -77,26 +97,47 @@ if vcmop > 0.6*vddop
   quit 1
 end
 
-* ---------------------------------------------------------------- input capacitance, clock low
-ac lin 1 100k 100k
-let const.cin = abs(imag(i(vdiff)))/(2*pi*100e3)
-setplot const
-destroy all
+* ---------------------------------------------------------------- codes measured
+* The DAC is binary weighted, so every step between adjacent codes is one
+* of six carries (0 to 1, 1 to 2, 3 to 4, 7 to 8, 15 to 16, 31 to 32), and
+* each carry is measured at its lowest code. Code 63 gives the range and
+* code 0 is measured again at the end to show that the bench repeats.
+let ncodes = 13
+let codes = vector(13)
+let codes[0] = 0
+let codes[1] = 1
+let codes[2] = 2
+let codes[3] = 3
+let codes[4] = 4
+let codes[5] = 7
+let codes[6] = 8
+let codes[7] = 15
+let codes[8] = 16
+let codes[9] = 31
+let codes[10] = 32
+let codes[11] = 63
+let codes[12] = 0
+let trip = vector(13)
+let xtrip = vector(13)
+let bracket = vector(13)
 
-* ---------------------------------------------------------------- bisection settings
-* The transient maximum step is 10 ns. At 20 ns the trip point moved by
-* 43 uV and at 5 ns by under 10 uV. Each code starts from a window
-* extrapolated from the two codes below it, and the window is widened when
-* the trip point falls outside it.
-let tread = 1.5e-6
-let resolution = 15e-6
-let halfwidth = 30e-6
-let trip = vector(64)
+* ---------------------------------------------------------------- bisection
+* x is the source step with its sign turned, so a larger x raises a2 - ref
+* and a fire means the trip point lies below x. The trip point is taken as
+* a2 - ref just ahead of the clk rise, averaged over the two evaluations
+* that close the bracket. x is bisected to 8 uV (about 24 uV at the
+* comparator). Each window is centred on the trip point that the mean step
+* found so far predicts, and a window that misses it is widened fourfold.
+* The step is held to 2 ns, because a longer one across a regeneration
+* can send Newton to absurd voltages (5 ns stopped an evaluation at tt).
+let tedge = 3.98e-6
+let tread = 5.2e-6
+let tstop = 5.25e-6
+let resolution = 8e-6
 let runs = 0
-let code = 0
-
-* ---------------------------------------------------------------- code sweep
-while code < 64
+let slot = 0
+while slot < ncodes
+  let code = codes[slot]
   let rest = code
   let bit = 5
   while bit >= 0
@@ -110,35 +151,47 @@ while code < 64
     let bit = bit - 1
   end
 
-  if code = 0
-    let lo = -80e-3
-    let hi = 80e-3
+  if slot = 0
+    let lo = -20e-3
+    let hi = 20e-3
   else
-    if code = 1
-      let guess = trip[0] + 0.86e-3
-      let lo = guess - 0.4e-3
-      let hi = guess + 0.4e-3
-    else
-      let guess = 2*trip[code - 1] - trip[code - 2]
-      let lo = guess - halfwidth
-      let hi = guess + halfwidth
+    let guess = xtrip[0] + 0.3e-3
+    let half = 0.6e-3
+    if slot > 1
+      let slope = (xtrip[slot - 1] - xtrip[0])/codes[slot - 1]
+      let guess = xtrip[0] + code*slope
+      let half = 0.3e-3
     end
+    if slot = 12
+      let guess = xtrip[0]
+    end
+    let lo = guess - half
+    let hi = guess + half
   end
-
-  let widen = 4*halfwidth
-  let loknown = 0
-  let hiknown = 0
+  let widen = 1.2e-3
+  let dlo = 0
+  let dhi = 0
+  let loseen = 0
+  let hiseen = 0
   let searching = 1
   while searching = 1
     let edgelo = lo
     let edgehi = hi
     while hi - lo > resolution
-      let mid = (lo + hi)/2
-      alter vdiff dc = $&mid
+      let x = (lo + hi)/2
+      let amplitude = -x
+      alter @vsig[pulse] = [ 0 $&amplitude 10e-9 20e-9 20e-9 100e-6 200e-6 ]
       let level = -1
-      tran 1n $&tread 0 10n
+      tran 2n $&tstop 0 2n
       meas tran dv find v(dout) at=$&tread
+      let vdiff = v(a2) - v(ref)
+      meas tran dd find vdiff at=$&tedge
+      meas tran vop find v(xcmp.op) at=$&tread
+      meas tran von find v(xcmp.on) at=$&tread
       let const.level = dv
+      let const.diff = dd
+      let const.opv = vop
+      let const.onv = von
       setplot const
       destroy all
       let runs = runs + 1
@@ -147,99 +200,113 @@ while code < 64
         quit 1
       end
       if level > vhigh/2
-        let hi = mid
+        let hi = x
+        let dhi = diff
+        let hiseen = 1
       else
-        let lo = mid
+        let lo = x
+        let dlo = diff
+        let loseen = 1
       end
     end
     let searching = 0
     if lo = edgelo
-      if loknown = 0
-        let searching = 1
-        let lo = edgelo - widen
-        let hiknown = 1
-      end
+      let searching = 1
+      let lo = edgelo - widen
+      let hi = edgelo
     end
     if hi = edgehi
-      if hiknown = 0
-        let searching = 1
-        let hi = edgehi + widen
-        let loknown = 1
-      end
+      let searching = 1
+      let hi = edgehi + widen
+      let lo = edgehi
     end
     let widen = 4*widen
-    if abs(lo) > 0.2
-      echo "trim: no trip point within 200 mV at code $&code"
+    if abs(lo) > 0.08
+      echo "trim: no trip point within 80 mV of source step at code $&code"
       quit 1
     end
   end
-  let trip[code] = (lo + hi)/2
-  let trip_uv = 1e6*trip[code]
+  if loseen = 0
+    echo "trim: the bracket at code $&code was never closed from below"
+    quit 1
+  end
+  if hiseen = 0
+    echo "trim: the bracket at code $&code was never closed from above"
+    quit 1
+  end
+  let xtrip[slot] = (lo + hi)/2
+  let trip[slot] = (dlo + dhi)/2
+  let bracket[slot] = abs(dhi - dlo)
+  let trip_uv = 1e6*trip[slot]
   echo "trim: code $&code trip $&trip_uv uV after $&runs evaluations"
-  let code = code + 1
+  let slot = slot + 1
 end
 
-* ---------------------------------------------------------------- decision time and clocked current
-* One full clock period at the centre code with 1 mV of overdrive.
-alter vc5 dc = $&vhigh
-alter vc4 dc = 0
-alter vc3 dc = 0
-alter vc2 dc = 0
-alter vc1 dc = 0
-alter vc0 dc = 0
-let drive = trip[32] + 1e-3
-alter vdiff dc = $&drive
-let half = vhigh/2
-tran 1n 5.03u 0 10n
-meas tran tclk when v(clk)=$&half rise=1
-meas tran tout when v(dout)=$&half rise=1
-meas tran iavg avg i(vddc) from=30n to=5.03u
-let const.tdec = tout - tclk
-let const.ivddc = -iavg
-setplot const
-destroy all
+* ---------------------------------------------------------------- latch levels
+* op and on at the end of the last evaluation, the winner against vss and
+* the loser against vdd
+let winner = opv
+let loser = onv
+if onv < opv
+  let winner = onv
+  let loser = opv
+end
+let winner_mv = 1000*winner
+let loser_mv = 1000*(vddop - loser)
 
 * ---------------------------------------------------------------- figures
-let steps = vector(63)
-let k = 0
-while k < 63
-  let steps[k] = trip[k + 1] - trip[k]
-  let k = k + 1
-end
+let steps = vector(6)
+let steps[0] = trip[1] - trip[0]
+let steps[1] = trip[2] - trip[1]
+let steps[2] = trip[4] - trip[3]
+let steps[3] = trip[6] - trip[5]
+let steps[4] = trip[8] - trip[7]
+let steps[5] = trip[10] - trip[9]
 let stepmax = maximum(abs(steps))
-let stepmean = (trip[63] - trip[0])/63
-let centre = (trip[31] + trip[32])/2
-let upper = trip[63] - centre
+let stepmean = (trip[11] - trip[0])/63
+let centre = (trip[9] + trip[10])/2
+let upper = trip[11] - centre
 let lower = centre - trip[0]
 let range = upper
 if lower < upper
   let range = lower
 end
+let repeat = trip[12] - trip[0]
+let widest = maximum(bracket)
+
 let step_mv = 1000*stepmax
 let stepmean_mv = 1000*stepmean
 let stepdev_pct = 100*(stepmax/stepmean - 1)
 let range_mv = 1000*range
 let centre_mv = 1000*centre
-let cin_ff = 1e15*cin
-let tdec_ns = 1e9*tdec
-let iclk_na = 1e9*ivddc
-if trip[63] > trip[0]
-  echo "step_mv = $&step_mv"
-  echo "stepmean_mv = $&stepmean_mv"
-  echo "stepdev_pct = $&stepdev_pct"
-  echo "range_mv = $&range_mv"
-  echo "centre_mv = $&centre_mv"
+let repeat_uv = 1e6*repeat
+let bracket_uv = 1e6*widest
+echo "repeat_uv = $&repeat_uv"
+echo "bracket_uv = $&bracket_uv"
+echo "winner_mv = $&winner_mv"
+echo "loser_mv = $&loser_mv"
+
+* Figures stand only if code 0 repeats within a tenth of the mean step and
+* every bracket is under a tenth of it.
+let agree = 1
+if abs(repeat) > 0.1*abs(stepmean)
+  let agree = 0
+  echo "trim: code 0 did not repeat, so no step figure"
+end
+if widest > 0.1*abs(stepmean)
+  let agree = 0
+  echo "trim: a trip bracket is wider than a tenth of the mean step, so no step figure"
+end
+if trip[11] > trip[0]
+  if agree = 1
+    echo "step_mv = $&step_mv"
+    echo "stepdev_pct = $&stepdev_pct"
+    echo "stepmean_mv = $&stepmean_mv"
+    echo "range_mv = $&range_mv"
+    echo "centre_mv = $&centre_mv"
+  end
 else
   echo "trim: trip(63) is not above trip(0), so the trim sign is reversed"
-end
-if cin > 0
-  echo "cin_ff = $&cin_ff"
-end
-if tdec > 0
-  echo "decision_ns = $&tdec_ns"
-end
-if ivddc > 0
-  echo "iclk_na = $&iclk_na"
 end
 .endc
 

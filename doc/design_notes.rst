@@ -12,13 +12,16 @@ wakerx design notes
 1.1 As built
 ------------
 
-Each ladder is 16 TMD stages of one NMOS and one PMOS, both 2 um wide and
-0.5 um long, with 7.5 fF cap_cmim coupling and hold capacitors. The PMOS
+Each ladder is 16 TMD stages of one NMOS and one PMOS, both 4 um wide and
+0.5 um long, with 20 fF cap_cmim coupling and hold capacitors. The PMOS
 n-wells sit on vref. detbias runs one current I_R of 7.5 nA from vdd through
-the 100-unit NMOS replica (its top gives vbn), vref, the 100-unit PMOS
-replica (its bottom gives vbp) and a wide leaky NMOS foot to vss, so both
-replicas carry the same current and vref needs no driver. vbn, vbp and vref
-carry 1 pF of cap_cmim each.
+the NMOS replica (its top gives vbn), vref, the PMOS replica (its bottom
+gives vbp) and a wide leaky NMOS foot to vss, so both replicas carry the
+same current and vref needs no driver. Each replica is a stack of 20
+devices (NMOS 1 um by 1.3 um, PMOS 2 um by 2 um, n-wells on vref). vbn, vbp
+and vref carry 1 pF of cap_cmim each. The off-chip L-match is tuned once at
+tt to the chip input of 3.47 kOhm in parallel with 359 fF (series 1.059 pF,
+shunt 77.4 nH at Q = 40).
 
 1.2 Failures met
 ----------------
@@ -54,27 +57,113 @@ The table lists each design failure met on the detector, its cause and the fix.
    * - rise printed figures from a failed operating point at ss_cold
      - bbamp1 and bias had no converging .op at ss_cold
      - the bench checks vref and vbn after the .op and quits on a miss
+   * - replica stacks of 20 ladder-width units 2.5 um long set g_ds R_D
+       to 0.20, 0.13 and 0.30 at tt, ss_cold and ff_hot, and 5 to 15 um
+       units drifted 0.47 to 1.8 times their tt value over the corners
+     - the stack sits in moderate inversion (V_gs - V_th about -27 mV),
+       where series units do not act as one long device
+     - narrow NMOS units (1 um by 1.3 um) and 4 um ladder devices, which
+       track within 5 % (g_ds R_D 1.07 to 1.12 for the NMOS, 0.97 to 1.04
+       for the PMOS)
+   * - 4 um ladder devices with 7.5 fF capacitors gave no more output
+     - the chip input rose to 16.3 kOhm and the inductor took more of the
+       power
+     - 20 fF coupling and hold capacitors, with the match retuned
+   * - rise could not fail (F4): its carrier lasted 3 us and its final
+       value was the 2.8 to 3.2 us average
+     - the bench judged the rise against a level it had not reached
+     - 6 us of carrier at each power, and no figure unless the level 1 us
+       before the carrier stops is within 1 % of the step
+   * - t90 moved 5.0 % at tt and 4.4 % at ff_hot when the step was halved
+       (trtol 7 against 1), past the 3 % rule
+     - the output approaches its final level slowly, so a 1 % level error
+       moves t90 by about 5 %
+     - trtol 1 in the rise bench, where halving again (trtol 0.5) moved
+       t90 by 2.1 %
+   * - the bench's CPU line printed nothing
+     - ``rusage totaltime`` is silent in ngspice 45
+     - CPU is read from the process
 
 1.3 Signal level
 ----------------
 
-The detector gives about 19 mV differential at -40 dBm (rise bench, CI run of
-commit b43575d: 19.2 mV at tt, 19.4 mV at ss_cold, 17.1 mV at ff_hot), not the 90 mV of the
-plan. The devices rectify in moderate inversion (0.66 of the weak-inversion
-current for the NMOS, 0.47 for the PMOS), the 7.5 fF coupling passes a third
-of the rf swing to the ladder, and the chip input is 12.4 kOhm in parallel
-with 199 fF instead of 780 Ohm, so the Q = 40 inductor takes half the power.
-The baseband gain was raised to hold the mark at the comparator instead.
-Rise time has margin, so a larger coupling capacitor is the next step.
+The first cut gave about 19 mV differential at -40 dBm, against 98 mV for
+an ideal detector behind a lossless match. The devices rectified in
+moderate inversion, the 7.5 fF coupling passed a third of the rf swing to
+the ladder, and the chip input of 12.4 kOhm beside the inductor's 12.3 kOhm
+parallel loss gave half the power away. The rise margin paid for three
+levers. 4 um devices sit nearer weak inversion (about +0.8 dB alone), 20 fF
+coupling and hold capacitors hold the hold nodes closer to RF ground (their
+RF swing fell from 0.62 to 0.43 of the source swing), and the lower chip
+input of 3.47 kOhm takes 0.71 of the power instead of 0.49 (+1.6 dB). The
+detector theory of the dissertation (sections 2.3 to 2.7 and 4.4) predicted
+about +2.5 to 3 dB, and the rise bench gave +4.3 dB. Rise stayed under the
+2 us stretch, so the trade went to sensitivity. 40 fF hold capacitors gave
+about 0.4 dB more but a slower tail and were not taken.
+
+The table gives the detector figures from the rise bench with trtol 1, in
+design-time runs of 21 December 2026 (tt through ``signoff sim``, ss_cold
+and ff_hot in scratch copies of the same deck and header).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output at -40 dBm
+     - t90 at -40 dBm
+     - Fall to 10 %
+     - t90 at -50 dBm
+     - Output at -50 dBm
+   * - tt
+     - 30.97 mV
+     - 1.669 us
+     - 1.757 us
+     - 1.782 us
+     - 3.266 mV
+   * - ss_cold
+     - 33.26 mV
+     - 1.677 us
+     - 1.813 us
+     - 1.840 us
+     - 3.562 mV
+   * - ff_hot
+     - 25.90 mV
+     - 1.569 us
+     - 1.627 us
+     - 1.649 us
+     - 2.691 mV
+
+The detector's output common mode is vref (0.372 V at tt, 0.471 V at
+ss_cold, 0.289 V at ff_hot), and it moves by under 1 mV under carrier. Its
+output impedance at the operating point is 1.55 MOhm a side at 1 kHz and
+1.41 MOhm at 100 kHz (scratch .ac at tt, 1.51 and 1.54 MOhm at ss_cold and
+ff_hot at 1 kHz).
+
+At ff_hot in a scratch run at -56 dBm, vbn rose about 1 mV/us and vref
+about 0.35 mV/us over 10 us of carrier, and the output fell about 1 %/us
+after a peak at 4 us. The cause is not found. The mds bench's slope point
+is therefore held to 3 % settling instead of 1 %, which moves the estimate
+by 0.03 dB.
 
 1.4 Step halving
 ----------------
 
-Halving the step (trtol 1 against 7, 2.03 times the points) on a -40 dBm
-detector transient at tt, in two scratch ngspice runs of the detector with its
-match and bias, moved t90 from 1.1506 to 1.1487 us (0.17 %) and the
-output from 19.53 to 19.73 mV (1.0 %), inside the 3 % bound. The runs took
-306 s and 605 s of CPU.
+In the first cut, halving the step (trtol 1 against 7) moved t90 by 0.17 %.
+The redesigned detector approaches its final level more slowly, and the
+same halving moved t90 from 1.757 to 1.669 us at tt (5.0 %) and by 4.4 % at
+ff_hot. The rise bench therefore runs at trtol 1, and halving once more
+(trtol 0.5) moved t90 at tt to 1.705 us (2.1 %, 779 s of CPU), inside the
+3 % bound.
+
+1.5 Slow-detector case
+----------------------
+
+A scratch copy of the tree with the I_R mirror at w = 0.5 um (I_R divided
+by 4, g_ds R_D 0.32) was run through the rise bench at tt with trtol 7. It
+printed no t90 ("the -40 dBm step has not settled: no rise figures", settle
+2.9 % against the 1 % rule, and the -50 dBm step 3.7 %), and its failed
+measure voids the run in signoff. The first cut's bench would have printed
+about 3.5 us and passed.
 
 2. Baseband
 ===========
@@ -143,40 +232,84 @@ output from 19.53 to 19.73 mV (1.0 %), inside the 3 % bound. The runs took
      - the NaN event of section 3.2
      - gmin 1e-15 only in the benches without a clock (rise, stab1, stab2,
        sign and the mds decks that hold bbamp1)
+   * - the comparator never fired in the assembled chain (F1)
+     - its input pair took its gate charge from a2 at each clk rise, a2
+       fell 47 to 62 mV while vcm fell 3 to 5 mV
+     - bbamp2 drives inn from ref, a replica of its OTA and feedback loop
+       with a 50 fF input capacitor on vcm, and a 40 fF load on out and ref
+       divides the kick (section 2.4)
+   * - with the replica's input capacitor at 108 fF straight on vcm, a2 -
+       ref at the decision was 2.96 mV off at tt, and 4.02 mV at 22 fF
+     - the main stage's input capacitor sees a1, which floats for tens of
+       ns after a kick and is held by bbamp1 within a microsecond, so the
+       two loops recovered at different rates
+     - 50 fF, between the two, 0.81 mV at tt in the kick bench
+   * - stab2 had no operating point at ss_cold (vcm 0.25 V) once a second
+       bias block fed the closed copy
+     - two bias blocks on one vcm
+     - the closed copy runs from the ib_amp1 line of the one bias block
+   * - kick stopped with a 1e-20 s timestep at 50.3 us at tt with a 10 ns
+       maximum step
+     - a long step across a regeneration (section 3.2)
+     - breakpoints every 2 ns for 1.6 us after each clk rise in that bench
+   * - a comparator clock started after 200 us of settling gave a false
+       rest (+12 to +15 mV)
+     - the comparator's kicks are part of the switched capacitor's settled
+       state
+     - the comparator is clocked from t = 0 in the kick bench
+   * - kick at ss_cold fell back to a transient operating point with vcm
+       near 0.3 V, and a one-slot drift check passed it
+     - bbamp1's bleeds carry less than its input leakage at 0 C
+     - gmin 1e-15 there, and the drift checked over five slots
+   * - the first cut's bbhp undershoot was inflated by the comparator kick
+     - its minimum of a2 - vcm caught the 47 to 62 mV kick; as a2 - ref
+       the undershoot was 32.3 % at tt with the 1.95 fF switched capacitor
+     - Csw 3.6 fF (43.4 % at tt)
+   * - bbhp stopped with a 1e-20 s timestep at decisions even with 2 ns
+       windows, and took 296 s at tt with a decision in every slot
+     - regenerations outside the 30 ns windows
+     - the comparator loads a2 and ref in bbhp with its clock held low
 
 2.2 Switched-capacitor undershoot
 ---------------------------------
 
-The R2 run drives bbamp2 alone, loaded by the comparator, with an input
-step sized for a 0.3 V plateau for 20 us after 200 us of clocked settling,
-and then with a 60 us step sized for a 0.1 V peak (a run of three marks).
-The table gives the undershoot as a share of the plateau and a2 above its
-rest at the last decision of the 60 us run, from the bbhp bench in the CI
-run of commit b43575d.
+The R2 run drives bbamp2 alone, loaded by the comparator with its clock
+held low, with an input step sized for a 0.3 V plateau for 20 us after
+200 us of clocked settling, and then with a 60 us step sized for a 0.1 V
+peak (a run of three marks). It reads a2 - ref. The table gives the
+undershoot as a share of the plateau, and a2 - ref at the last decision of
+the 60 us run, from the bbhp bench in design-time ``signoff sim`` runs of
+21 December 2026. The first cut's figures (42, 39 and 52 %) read a2 - vcm
+and caught the comparator kick, so they were too high.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Undershoot (at least 35 %)
-     - a2 at the last decision of the 60 us run
-     - a2 rest against vcm
+     - Last decision of the 60 us run
+     - a2 - ref at rest
+     - a2 - vcm at rest
    * - tt
-     - 42.0 %
-     - 31.3 mV
-     - -3.7 mV
+     - 43.4 %
+     - 15.3 mV
+     - -0.09 mV
+     - -2.03 mV
    * - ss_cold
-     - 39.3 %
-     - 7.5 mV
-     - +23.8 mV
+     - 40.3 %
+     - 16.7 mV
+     - +0.01 mV
+     - -0.90 mV
    * - ff_hot
      - 52.0 %
-     - 20.5 mV
-     - -19.2 mV
+     - 13.3 mV
+     - -0.01 mV
+     - -13.4 mV
 
-At ss_cold the last decision of a three-mark run sits below the 9 mV
-threshold, so the three-mark run is not yet decoded at every corner. The
-high-pass time constant is about 36 us, and the run's first two marks hold.
+The last decision of a three-mark run is above the 9 mV threshold at every
+corner on bbamp2 alone. The figure is about 2 mV low, because the first
+pulse's undershoot has not decayed by then. The whole-receiver case is not
+built.
 
 2.3 High-pass corners of the bleeds
 -----------------------------------
@@ -188,6 +321,52 @@ NMOS replica sat only 2 to 4 mV above vcm there. In the same scratch runs, with 
 units and 48 um bleed devices, bbamp1's 45-degree point is 149 Hz at tt,
 94 Hz at ss_cold and 494 Hz at ff_hot, and the phase of the chain at 20 kHz
 is -11 to -12 degrees at every corner, from the two closed loops.
+
+2.4 Replica output stage
+------------------------
+
+bbamp2 holds two copies of its OTA and feedback loop (36 fF feedback
+capacitor, switched capacitor, bleed and a 40 fF load), sharing one ib
+diode, one two-phase clock decoder and one bleed bias. The main copy's
+108 fF input capacitor takes a1, and the replica's 50 fF input capacitor
+sits on vcm, so ref rests where a2 rests and takes the same kick from the
+comparator. The replica adds 18.6 nA at tt (scratch clocked run, bbamp2 on
+its own supply: 52.8 nA against 34.2 nA before). The table gives the kick
+bench (bbamp1 through 1.6 MOhm a side, bbamp2, strongarm, trimdac at code
+32, clocked) and stab2, in design-time ``signoff sim`` runs of 21 December
+2026.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - a2 - ref at rest
+     - Differential kick at the decision
+     - Systematic offset (at most 4 mV)
+     - Common-mode kick
+     - Phase margin, main and replica
+     - Upper band edge
+   * - tt
+     - -0.28 mV
+     - -0.53 mV
+     - 0.81 mV
+     - -27.2 mV
+     - 87.7, 84.3 deg
+     - 125.8 kHz
+   * - ss_cold
+     - -0.34 mV
+     - -2.34 mV
+     - 2.68 mV
+     - -14.9 mV
+     - 87.8, 84.6 deg
+     - 130.5 kHz
+   * - ff_hot
+     - -0.20 mV
+     - +1.23 mV
+     - 1.03 mV
+     - -41.0 mV
+     - 92.1, 88.9 deg
+     - 104.0 kHz
 
 3. Comparator and trim
 ======================
@@ -253,6 +432,43 @@ is -11 to -12 degrees at every corner, from the two closed loops.
        integration
      - dout settled a few uV below 0 V
      - the check tests for a level under -0.5 V
+   * - the winning output parked at 0.72 to 0.74 V at the end of
+       evaluation at tt and 0.51 V at ss_cold (F7), while set and reset
+       reached 1.198 V
+     - the tail stops once the latch has decided, and the winner then
+       floats
+     - open. A tail left on for the whole evaluation pulled the winner to
+       14 mV at tt but 112 mV at ff_hot. A latched stop with pull-downs
+       and a 10 nA keeper pulled it within 0.5 mV at every corner for
+       31 nW more, but with bbamp2 as the source a2 - vcm fell 117 to
+       142 mV a microsecond after the clk rise and the run stopped: with
+       the loser at vdd, XMnp joins the winner to xp, so a winner at vss
+       drains xp, cs and the input pair into deep triode, the first-cut
+       kick again. Isolating the outputs from xp and xn after the decision
+       was not tried. The trim bench prints winner_mv and loser_mv.
+   * - a trim bench that bisected the trip point in one clocked transient
+       did not converge in 10 decisions a code at 59 of 64 codes, and
+       cost about 90 CPU-minutes a corner
+     - a2 - ref moves by millivolts while the pair integrates, and the
+       kick's recovery differs after a fire and after a miss
+     - each evaluation starts from the operating point with the clock
+       parked low, a source step 4 us ahead of the clk rise, and the trip
+       point read as a2 - ref just ahead of the rise
+   * - referred to a2 - ref ahead of the rise, the step came out 1.13 mV
+       at tt, 0.98 mV at ss_cold and 1.07 mV at ff_hot, against 0.84 to
+       0.89 mV with an ideal source
+     - when the input pair's channel forms it shares charge with the
+       capacitance of a2 and ref, so the comparator sees a fifth less of
+       the differential than bbamp2 delivers
+     - the DAC's fixed load raised from 2 um to 3 um wide on each side
+   * - evaluations stopped with a 6e-21 s timestep with a 5 ns maximum
+       step (841 ns after the clk rise, a regeneration) and with a 2 ns
+       maximum step (at the clk rise, where nanprobe showed a minimum
+       inverter's input at -6.2 V)
+     - a step that is long against the edge of a minimum inverter chain,
+       or against a regeneration
+     - a 2 ns maximum step and breakpoints every 2 ns for 30 ns after the
+       clk rise
 
 3.2 Numerical failures
 ----------------------
@@ -282,10 +498,29 @@ times the points).
 
 The DAC units are written with ``m=2^k``, and the kit draws the width and
 length mismatch once per instance, not per unit. All 32 units of the top bit
-then share one draw, about 0.9 LSB sigma in the model against 0.16 LSB for
-32 independent units. In a ``signoff sim`` offset run at tt with the first-cut comparator, sample
-4 kept code 31 over 32 and left 1.3 mV. One instance per unit fixes the model at about twice the
-bench CPU, and is not done yet.
+then share one draw, about 0.9 LSB sigma against 0.16 LSB for 32
+independent units. The units are kept that way, because one instance per
+unit adds about 115 devices to every clocked run (the wake bench would pass
+its 40 CPU-minutes). The offset samples therefore overstate the DAC's part of
+the mismatch, so the offset figure is pessimistic there.
+
+3.4 Trim bench
+--------------
+
+The trim bench drives the comparator as the receiver does: bbamp2's out on
+inp and its replica ref on inn, bbamp2's input capacitor fed from a source
+through 1 MOhm, and trimdac as the load. Each evaluation starts from the
+operating point with the clock parked low, steps the source 4 us ahead of
+the clk rise, and reads the decision 1.2 us after it. The trip point is
+a2 - ref just ahead of the rise, bisected to 8 uV at the source (about
+24 uV at the comparator). The DAC is binary weighted, so every step between
+adjacent codes is one of six carries (0 to 1, 1 to 2, 3 to 4, 7 to 8, 15 to
+16 and 31 to 32). Each is measured at its lowest code, which assumes that
+the higher bits do not change a carry's step. Code 63 gives the range, and
+code 0 is measured again at the end. An earlier version predicted every
+step from the six bit weights alone, but at ss_cold the weights missed the
+measured codes 31 and 63 by 137 and 185 uV (a fifth of a step), so the
+carries are measured directly.
 
 4. Whole receiver
 =================

@@ -53,7 +53,7 @@ XCn5   bn5  xn  bn5  vss sg13_lv_nmos w=0.15u l=0.2u m=32  ; 32 units
 * ---------------------------------------------------------------- fixed load
 * Equal fixed capacitance on both nodes sets the unit-to-node ratio, and
 * so the trip-point step.
-XCbp   vss  xp  vss  vss sg13_lv_nmos w=2u    l=0.5u       ; always inverted, sets the step
-XCbn   vss  xn  vss  vss sg13_lv_nmos w=2u    l=0.5u       ; always inverted, sets the step
+XCbp   vss  xp  vss  vss sg13_lv_nmos w=3u    l=0.5u       ; always inverted, sets the step against the input kick
+XCbn   vss  xn  vss  vss sg13_lv_nmos w=3u    l=0.5u       ; always inverted, sets the step against the input kick
 
 .ends trimdac
