@@ -577,23 +577,74 @@ detector outn on bbamp1's inp so that the carrier raises a2. The benches
      - ``gt`` and ``lt`` in every control expression
 
 4.3 Whole-receiver runs
-----------------------
+-----------------------
 
-In the CI run of commit b43575d the wake bench at tt stopped at 79.5 us,
-inside the 64-slot settling wait, with a 1e-20 s timestep (section 3.2). No
-slot was judged, so the wake rows have no figure. The ss_cold and ff_hot runs
-were still going after an hour. An earlier tt run with the first-cut
-comparator (trapezoidal integration, reltol 1e-4) passed the same point and
-was stopped after an hour without a result.
+The first cut's wake run stopped at tt at 79.5 us with a 1e-20 s timestep,
+and its supply-ramp run ended its search at null 0 with sat at every corner
+(F1). With the replica output stage on inn, a scratch wake run at tt on the
+working tree of 21 December 2026 at 01:48 (first-cut detector, 100-device
+replica stacks, the first version of the replica) ended its search at null
+31 without sat and fired in all three judged mark slots and in no quiet
+slot, with margins of 57.6 mV (mark) and 22.5 mV (first quiet slot). It
+took 51 CPU-minutes.
 
-The supply-ramp bench (``ramp``) ran through at every corner in the same CI
-run. No quiet slot fired, but the search ended at null 0 with sat raised at
-tt, ss_cold and ff_hot (code 10 with the threshold), so the comparator was
-not trimmed. The bench now prints no figure when the search saturates, and
-the start-up case of the review stays open.
+The table gives the ``signoff sim`` wake runs of commit 754ef6f (20-device
+replica stacks, the redesigned detector, breakpoints for 30 ns after each
+clk edge only). The trip point is the rest of a2 - ref during the search
+plus ten steps of the nominal 0.86 mV.
 
-The power bench gave 220 nW at tt (20 to 120 us, 20 clock periods, rst_n
-released and the logic in its settling wait).
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Null code
+     - a2 - ref at rest
+     - Mark at the last mark decision
+     - Margin, mark
+     - Margin, first quiet slot
+     - Fired, mark and quiet
+     - CPU
+   * - tt
+     - 31
+     - -0.35 mV
+     - 93.9 mV
+     - 85.3 mV
+     - 46.0 mV
+     - 3 and 0
+     - 32 min
+   * - ss_cold
+     - 32
+     - +0.29 mV
+     - 109.0 mV
+     - 100.4 mV
+     - 50.4 mV
+     - 3 and 0
+     - 32 min
+   * - ff_hot
+     - stopped
+     -
+     -
+     -
+     -
+     -
+     -
+
+At ff_hot the run stopped with a 2.5e-20 s timestep at 229.9 us, 456 ns
+after a clk rise in the settling wait. With the code at 32 and no input,
+every decision of the wait lies near the trip point, so its regeneration
+comes late and slowly, outside the 30 ns windows. benches/clockbreak.py now
+writes a breakpoint every 5 ns from 30 ns to 1.3 us after each rise as well.
+
+The margin rows ask for 9 mV, ten trim steps, at the last mark decision and
+at the first quiet decision. The total noise at the comparator is 2.15 to
+2.95 mV rms over the corners (mds bench, chain and comparator), so 9 mV is
+about three standard deviations, the same distance that a steady quiet slot
+keeps from the trip point at the datasheet threshold. A slot next to the
+mark is then no likelier to err than any other.
+
+The power bench gave 235.2 nW at tt on commit 754ef6f (20 to 120 us, 20
+clock periods, rst_n released and the logic in its settling wait), with the
+replica output stage. The first cut gave 220 nW.
 
 4.4 Integration and step control of the RF benches
 --------------------------------------------------

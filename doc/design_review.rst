@@ -343,14 +343,24 @@ numpy models and no SPICE. The table gives each finding and what was done.
 5. Status
 =========
 
-The runs named above are in the tree, and their figures from the CI run of
-commit b43575d are in the design notes. R2, R4, R5 and R8 hold in those runs.
-R3 holds in ``trim`` at ss_cold and ff_hot and in ``sign`` (-11 to -12
-degrees at 20 kHz at every corner); the tt trim run stopped with a 1e-20 s
-timestep. R1, R6 and R9 need the whole-receiver run, which stopped at tt in
-the settling wait, so their checks in ``wake`` have not printed yet. R7
-holds at ss_cold and ff_hot (largest step 3.3 % and 3.1 % above the mean).
-C1 is open: after the supply ramp the search saturated at null 0 at every
-corner. C2 holds on bbamp2 alone at tt and ff_hot (31.3 and 20.5 mV at the
-last decision of a 60 us run) but not at ss_cold (7.5 mV against a 9 mV
-threshold), and the whole-receiver case is not built.
+The runs named above are in the tree, and their figures from the
+design-time runs of 21 December 2026 are in the design notes and the README.
+R1 holds in ``wake`` at tt and ss_cold (margins of 85 and 100 mV at the last
+mark decision and 46 and 50 mV at the first quiet one). The ff_hot wake run
+stopped in the settling wait (F2), so R1, R6 and R9 are not yet shown there.
+R2 holds in ``bbhp`` at every corner (40 to 52 %). R3 holds in ``sign``
+(-15 to -17 degrees at every corner) and in ``trim`` (trip(63) above
+trip(0) at every corner). R4 and R5 hold in ``rise`` at every corner. R7
+holds in ``trim`` (largest step 0.1 to 0.6 % above the mean), but the
+crossings of R7 have not been run. R8 and R9 hold in the Icarus bench, and
+R9's whole-receiver checks hold in ``wake`` at tt and ss_cold (done before
+the judged window, 12 decisions in it).
+
+F1, F3 to F6, F9 and F10 are repaired and covered as listed. F2 is repaired
+for ``trim`` (2 ns maximum step and breakpoints at the clk rise) and for
+``wake`` at tt and ss_cold, and the wider step windows at ff_hot are first
+shown in CI. F7 is open and listed. F8 is kept by choice. Q1 to Q7 are
+covered as listed. C1 (start-up after a supply ramp) is judged by
+``ramp``, and C2 (a run of three marks) holds on bbamp2 alone at every
+corner (13 to 17 mV against 9 mV) while the whole-receiver case is not
+built.

@@ -72,6 +72,8 @@ module trim_search_tb;
     endtask
 
     int slots, ref_slots;
+    real   edges[2]      = '{7000.0, 4500.0};
+    string edge_names[2] = '{"falling", "rising"};
     int expected;
     real base;
 
@@ -109,23 +111,17 @@ module trim_search_tb;
         end
 
         // release swept over +-100 ns around a falling edge, where the flops
-        // sample: same code, same slots
+        // sample, and around a rising edge: same code, same slots
         base = base + 100 * PERIOD;
         run_search(base + 3250.0, 40, 7, ref_slots);
         expected = code;
-        for (int offset = -100; offset <= 100; offset += 5) begin
-            base = base + 100 * PERIOD;
-            run_search(base + 7000.0 + offset, 40, 7, slots);
-            check(code == 6'(expected) && slots == ref_slots,
-                  $sformatf("release %0d ns from a falling edge", offset));
-        end
-
-        // the same sweep around a rising edge
-        for (int offset = -100; offset <= 100; offset += 10) begin
-            base = base + 100 * PERIOD;
-            run_search(base + 4500.0 + offset, 40, 7, slots);
-            check(code == 6'(expected) && slots == ref_slots,
-                  $sformatf("release %0d ns from a rising edge", offset));
+        foreach (edges[e]) begin
+            for (int offset = -100; offset <= 100; offset += 5) begin
+                base = base + 100 * PERIOD;
+                run_search(base + edges[e] + offset, 40, 7, slots);
+                check(code == 6'(expected) && slots == ref_slots,
+                      $sformatf("release %0d ns from the %s edge", offset, edge_names[e]));
+            end
         end
 
         $display("%0d passed, %0d failed", checks - failures, failures);

@@ -12,66 +12,76 @@ instead of a threshold voltage.
 
 ```
 rf_in --[50 ohm]--[L-match]--rf--> detector --outp/outn--> bbamp1 --a1--> bbamp2 --a2--> strongarm --dout--> trim_search
-                                     ^ vref vbn vbp        (x G1)        (band-pass,     ^ inn = vcm     |        |
-                                  detbias                                 switched-cap)  xp/xn           |     code[5:0]
-                         iref --> bias --> block currents, vcm          clk 200 kHz --> bbamp2, strongarm, logic
-                                                                                       trimdac <--------------+
+                                     ^ vref vbn vbp        (x G1)        (band-pass,  --ref--> (inn)  ^ xp/xn |        |
+                                  detbias                                 switched-cap,        trimdac <--------- code[5:0]
+                         iref --> bias --> block currents, vcm            replica out)  clk 200 kHz --> bbamp2, strongarm, logic
 ```
+
+The table lists the blocks.
 
 | Block | File | Function |
 |---|---|---|
 | bias | spice/bias.spice | mirrors the 10 nA reference into the block currents, makes vcm and a comparator tail current that falls with temperature |
-| detbias | spice/detbias.spice | series-stack replicas of 100 ladder units set vbn, vbp and vref |
-| detector | spice/detector.spice | two 16-stage TMD ladders (64 transistors) with cap_cmim coupling |
-| bbamp1 | spice/bbamp1.spice | capacitive-feedback OTA, differential in, single-ended out |
-| bbamp2 | spice/bbamp2.spice | band-pass stage with a switched-capacitor high-pass clocked by clk |
+| detbias | spice/detbias.spice | 20-device series replicas set vbn, vbp and vref |
+| detector | spice/detector.spice | two 16-stage TMD ladders (64 transistors, 4 um by 0.5 um) with 20 fF cap_cmim coupling |
+| bbamp1 | spice/bbamp1.spice | capacitive-feedback OTA, differential in, single-ended out, gain 2 |
+| bbamp2 | spice/bbamp2.spice | band-pass stage, gain 2.85, switched-capacitor high-pass, and a replica output ref for the comparator's inn |
 | strongarm | spice/strongarm.spice | StrongARM comparator with a current-limited tail and SR latch |
 | trimdac | spice/trimdac.spice | 6-bit binary-weighted MOS-capacitor trim on the integrating nodes |
 | trim_search | rtl/trim_search.sv | reset synchroniser, settling wait, start-up binary search, threshold adder |
 
 spice/wakerx.spice wires the blocks together. The off-chip L-match is a bench
-part (benches/match.spice).
+part (benches/match.spice), tuned once at tt with an inductor Q of 40.
 
 ## 2. Results
 
-The table below gives every locked row, with the worst figure over the
-corners that the row covers. All figures are schematic: the detector is not
-drawn yet, so the rows that the specification sets on the extracted
-detector (rise, mds) are judged on the schematic here. The figures come from
-the run of `bash .ci/run` on a clean clone of commit b43575d on 2026-12-20 (the CI run). Rows not met are on the open list in signoff/pending with their
-reasons.
+All figures are schematic: the detector is not drawn yet, so the rows that
+the specification sets on the extracted detector (rise, mds) are judged on
+the schematic here. They come from design-time ``signoff sim`` runs of
+21 December 2026, one bench at one corner, on the circuits of the commit
+named in each row. The landing's own CI run (`bash .ci/run`) judges every
+row again. Rows not met are on the open list in signoff/pending with their
+reasons. The table gives the locked rows.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| rise.t90_us | at most 5 us (stretch 2 us) | 1.04 | 1.05 | 1.00 | met, stretch met |
-| wake.mark_fired (tt row and every-corner row) | at least 3 | no value | no value | no value | open: the tt transient stops at 79.5 us with a 1e-20 s timestep, and the ss_cold and ff_hot runs pass an hour |
-| wake.quiet_fired (tt row and every-corner row) | 0 | no value | no value | no value | open, as above |
-| mds.mds_dbm | at most -50 dBm (stretch -58) | -50.1 | -50.4 | -49.0 | open at ff_hot |
-| power.analog_nw | at most 300 nW at tt | 220 | | | met |
-| trim.step_mv | at most 1.0 mV | no value | 0.84 | 0.87 | open: the tt run stops at code 30 with a 1e-20 s timestep |
-| trim.range_mv | at least 24 mV | no value | 25.6 | 26.5 | open, as above |
-| offset.residual_mv, 20 samples a corner | at most 1.5 mV | 0.9 (sample 8 void) | 0.9 | 0.9 (sample 4 void) | open: two of 60 samples stop with a 1e-20 s timestep |
-| stab1.pm_deg | at least 60 deg | 113.4 | 116.3 | 111.3 | met |
-| stab2.pm_deg | at least 60 deg | 84.2 | 84.4 | 91.8 | met |
-| model.rise_error_pct | at most 15 % | | | | open: the model is not built |
-| logic.failures | 0 | | | | open: the logic bench is not built |
-| flow.violations, flow.slack_slow_ns, flow.slack_fast_ns | 0, at least 0, at least 0 | | | | open: the flow is not built |
+| Row | Limit | tt | ss_cold | ff_hot | Run | Status |
+|---|---|---|---|---|---|---|
+| wake.mark_fired (tt row and every-corner row) | at least 3 | 3 | 3 | stopped at 229.9 us | wake, 754ef6f | met at tt and ss_cold, open at ff_hot |
+| wake.quiet_fired (tt row and every-corner row) | 0 | 0 | 0 | stopped at 229.9 us | wake, 754ef6f | as above |
+| rise.t90_us | at most 5 us (stretch 2 us) | 1.669 | 1.677 | 1.569 | rise, 754ef6f | met, stretch met |
+| mds.mds_dbm | at most -50 dBm (stretch -58) | -53.28 | -54.08 | -51.37 | mds, 754ef6f | met, stretch not met |
+| power.analog_nw | at most 300 nW at tt | 235.2 | | | power, 754ef6f | met |
+| trim.step_mv | at most 1.0 mV | 0.964 | 0.843 | 0.926 | trim, a258c61 | met |
+| trim.range_mv | at least 24 mV | 30.1 | 26.3 | 29.0 | trim, a258c61 | met |
+| offset.residual_mv, 20 samples a corner | at most 1.5 mV | OFFSET_TT | OFFSET_SS | OFFSET_FF | offset | OFFSET_STATUS |
+| stab1.pm_deg | at least 60 deg | 96.1 | 92.0 | 100.0 | stab1, 7f82428 | met |
+| stab2.pm_deg | at least 60 deg | 87.7 | 87.8 | 92.1 | stab2, 7f82428 | met |
+| model.rise_error_pct | at most 15 % | | | | | open: the model is not built |
+| logic.failures | 0 | | | | | open: the logic bench is not built |
+| flow.violations, flow.slack_slow_ns, flow.slack_fast_ns | 0, at least 0, at least 0 | | | | | open: the flow is not built |
 
-The project's own rows cover the design review's cases and are given in the
-table below, from the same run.
+The project's own rows cover the design review's cases. The table gives
+them from the same kind of runs.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| bbhp.undershoot_pct (design review R2) | at least 35 % | 42.0 | 39.3 | 52.0 | met |
-| trim.stepdev_pct (R7) | at most 5 % | no value | 3.3 | 3.1 | open, as trim |
-| ramp.quiet_fired (start-up after a supply ramp) | 0 | 0 | 0 | 0 | open: the search saturated at null 0 at every corner, so the bench now withholds the figure |
+| Row | Limit | tt | ss_cold | ff_hot | Run | Status |
+|---|---|---|---|---|---|---|
+| wake.margin_mark_mv (R1) | at least 9 mV | 85.3 | 100.4 | | wake, 754ef6f | open at ff_hot |
+| wake.margin_quiet_mv (R1) | at least 9 mV | 46.0 | 50.4 | | wake, 754ef6f | open at ff_hot |
+| sign.phase_deg (R3) | -45 to 45 deg | -15.9 | -15.3 | -16.8 | sign, a258c61 | met |
+| rise.gds_ratio, rise.gds_ratio_p (R5) | 0.8 to 1.25 | 1.074, 0.994 | 1.084, 1.042 | 1.117, 0.974 | rise, 754ef6f | met |
+| rise.fall_us (review Q5) | at most 3 us | 1.757 | 1.813 | 1.627 | rise, 754ef6f | met |
+| bbhp.undershoot_pct (R2) | at least 35 % | 43.4 | 40.3 | 52.0 | bbhp, 7f82428 | met |
+| bbhp.last_decision_mv (three marks) | at least 9 mV | 15.3 | 16.7 | 13.3 | bbhp, 7f82428 | met |
+| kick.sys_offset_mv (F1) | at most 4 mV | 1.74 | 3.30 | 0.82 | kick, a258c61 | met |
+| stab2.pm_ref_deg (replica loop) | at least 60 deg | 84.3 | 84.6 | 88.9 | stab2, 7f82428 | met |
+| stab2.band_edge_khz | 100 to 150 kHz | 125.8 | 130.5 | 104.0 | stab2, 7f82428 | met |
+| trim.stepdev_pct (R7) | at most 5 % | 0.45 | 0.61 | 0.14 | trim, a258c61 | met |
+| ramp.quiet_fired (start-up after a supply ramp) | 0 | RAMP_TT | | | ramp | RAMP_STATUS |
 
-The whole-receiver run is the open item that matters most. Clocked
-transients of the comparator now and then stop with a 1e-20 s timestep,
-which ngspice's debug output traces to a NaN inside the PSP model at a clock
-edge (design notes, section 3.2). The same event voids the tt trim run and
-two offset samples. Where the benches run through, the blocks meet their
-rows.
+The whole-receiver runs at tt and ss_cold found their null at codes 31 and
+32 and fired in every judged mark slot and in no quiet slot. At ff_hot the
+run stopped in the settling wait on a regeneration that fell outside the
+step windows of that version of the bench, which now places a breakpoint
+every 5 ns through the regeneration.
 
 ## 3. Use
 
@@ -98,6 +108,6 @@ CI runs `bash .ci/run`, which installs what the project uses and calls
 | benches/ | ngspice decks, the mds command bench and its arithmetic, the L-match |
 | rtl/ | trim_search and its d_cosim wrapper |
 | tb/ | Icarus bench of trim_search |
-| tests/ | pytest for the measurement code and the logic |
+| tests/ | pytest for the measurement code and the logic, planted faults |
 | signoff/ | wakerx.toml, the locked limits, the open list |
 | doc/ | design review table and design notes |
