@@ -629,11 +629,20 @@ plus ten steps of the nominal 0.86 mV.
      -
      -
 
-At ff_hot the run stopped with a 2.5e-20 s timestep at 229.9 us, 456 ns
+At ff_hot that run stopped with a 2.5e-20 s timestep at 229.9 us, 456 ns
 after a clk rise in the settling wait. With the code at 32 and no input,
 every decision of the wait lies near the trip point, so its regeneration
 comes late and slowly, outside the 30 ns windows. benches/clockbreak.py now
 writes a breakpoint every 5 ns from 30 ns to 1.3 us after each rise as well.
+With it, the ff_hot run on the working tree of 03:32 (the circuits of
+commit a258c61) went through: null 31 without sat, a2 - ref at rest
+-0.31 mV, 53.3 mV at the last mark decision, margins of 44.7 mV (mark) and
+39.6 mV (first quiet slot), three mark slots fired and no quiet slot, in
+about 36 CPU-minutes. On commit a258c61 (the raised DAC load and the
+wider step windows) the tt and ss_cold runs gave null 31 and 32, a2 - ref
+at rest -0.52 and +0.06 mV, margins of 85.5 and 99.9 mV (mark) and 46.3
+and 50.1 mV (first quiet slot), three mark slots fired and no quiet slot,
+in 36 and 34 CPU-minutes.
 
 The margin rows ask for 9 mV, ten trim steps, at the last mark decision and
 at the first quiet decision. The total noise at the comparator is 2.15 to

@@ -45,14 +45,14 @@ reasons. The table gives the locked rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| wake.mark_fired (tt row and every-corner row) | at least 3 | 3 | 3 | stopped at 229.9 us | wake, 754ef6f | met at tt and ss_cold, open at ff_hot |
-| wake.quiet_fired (tt row and every-corner row) | 0 | 0 | 0 | stopped at 229.9 us | wake, 754ef6f | as above |
+| wake.mark_fired (tt row and every-corner row) | at least 3 | 3 | 3 | 3 | wake, a258c61 | met |
+| wake.quiet_fired (tt row and every-corner row) | 0 | 0 | 0 | 0 | as above | met |
 | rise.t90_us | at most 5 us (stretch 2 us) | 1.669 | 1.677 | 1.569 | rise, 754ef6f | met, stretch met |
 | mds.mds_dbm | at most -50 dBm (stretch -58) | -53.28 | -54.08 | -51.37 | mds, 754ef6f | met, stretch not met |
 | power.analog_nw | at most 300 nW at tt | 235.2 | | | power, 754ef6f | met |
 | trim.step_mv | at most 1.0 mV | 0.964 | 0.843 | 0.926 | trim, a258c61 | met |
 | trim.range_mv | at least 24 mV | 30.1 | 26.3 | 29.0 | trim, a258c61 | met |
-| offset.residual_mv, 20 samples a corner | at most 1.5 mV | OFFSET_TT | OFFSET_SS | OFFSET_FF | offset | OFFSET_STATUS |
+| offset.residual_mv, 20 samples a corner | at most 1.5 mV | 1.27 (samples 1 to 3) | 1.95 (samples 1 to 3) | 1.19 (samples 1 to 3) | offset, 72319e8 | open: ss_cold samples 1 and 2 miss, because a2 - ref still drifts after 10 settling slots |
 | stab1.pm_deg | at least 60 deg | 96.1 | 92.0 | 100.0 | stab1, 7f82428 | met |
 | stab2.pm_deg | at least 60 deg | 87.7 | 87.8 | 92.1 | stab2, 7f82428 | met |
 | model.rise_error_pct | at most 15 % | | | | | open: the model is not built |
@@ -64,8 +64,8 @@ them from the same kind of runs.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| wake.margin_mark_mv (R1) | at least 9 mV | 85.3 | 100.4 | | wake, 754ef6f | open at ff_hot |
-| wake.margin_quiet_mv (R1) | at least 9 mV | 46.0 | 50.4 | | wake, 754ef6f | open at ff_hot |
+| wake.margin_mark_mv (R1) | at least 9 mV | 85.5 | 99.9 | 44.7 | wake, a258c61 | met |
+| wake.margin_quiet_mv (R1) | at least 9 mV | 46.3 | 50.1 | 39.6 | wake, a258c61 | met |
 | sign.phase_deg (R3) | -45 to 45 deg | -15.9 | -15.3 | -16.8 | sign, a258c61 | met |
 | rise.gds_ratio, rise.gds_ratio_p (R5) | 0.8 to 1.25 | 1.074, 0.994 | 1.084, 1.042 | 1.117, 0.974 | rise, 754ef6f | met |
 | rise.fall_us (review Q5) | at most 3 us | 1.757 | 1.813 | 1.627 | rise, 754ef6f | met |
@@ -75,13 +75,15 @@ them from the same kind of runs.
 | stab2.pm_ref_deg (replica loop) | at least 60 deg | 84.3 | 84.6 | 88.9 | stab2, 7f82428 | met |
 | stab2.band_edge_khz | 100 to 150 kHz | 125.8 | 130.5 | 104.0 | stab2, 7f82428 | met |
 | trim.stepdev_pct (R7) | at most 5 % | 0.45 | 0.61 | 0.14 | trim, a258c61 | met |
-| ramp.quiet_fired (start-up after a supply ramp) | 0 | RAMP_TT | | | ramp | RAMP_STATUS |
+| ramp.quiet_fired (start-up after a supply ramp) | 0 | 0 (null 32) | 0 (null 33) | 0 (null 34) | ramp, 1a79095 | met |
 
-The whole-receiver runs at tt and ss_cold found their null at codes 31 and
-32 and fired in every judged mark slot and in no quiet slot. At ff_hot the
-run stopped in the settling wait on a regeneration that fell outside the
-step windows of that version of the bench, which now places a breakpoint
-every 5 ns through the regeneration.
+The whole-receiver runs found their null at codes 31 (tt), 32 (ss_cold)
+and 31 (ff_hot) and fired in every judged mark slot and in no quiet slot.
+An earlier ff_hot run stopped in the settling wait on a late
+regeneration, and the runs in the table went through once the bench
+placed a breakpoint every 5 ns through the regeneration as well, which
+every clocked whole-receiver bench now does. The offset bench's figures come from three of its twenty
+samples a corner.
 
 ## 3. Use
 
