@@ -522,6 +522,60 @@ step from the six bit weights alone, but at ss_cold the weights missed the
 measured codes 31 and 63 by 137 and 185 uV (a fifth of a step), so the
 carries are measured directly.
 
+3.5 Offset bench
+----------------
+
+The offset bench runs bbamp2 with its replica, strongarm, trimdac and the
+start-up logic through d_cosim for one mismatch sample: 10 settling slots,
+the search, six decisions that bisect the source voltage to read the trip
+point at the null code in terms of a2 - ref, and a second search with the
+threshold code 10 on the pins, which must end at its own null plus 10. The
+table gives its failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - the first rebuilt bench cost about 300 CPU-seconds a sample
+     - a breakpoint every 2 ns from 0.2 to 1.6 us after every clk rise, in
+       a hand-typed list
+     - the shared breakpoints of benches/clockbreak.spice (5 ns through
+       the regeneration), about 106 CPU-seconds on a quiet machine and up
+       to 200 under load
+   * - lighter step bounds stopped samples with a 1e-20 s timestep (a
+       100 ns maximum step at a second-search decision, a 20 ns comb at
+       settling decisions in five samples)
+     - late regenerations near the trip point outside the fine windows
+     - the 5 ns comb through every regeneration
+   * - lighter bounds at the clock edges moved a null by one code
+     - the step control changes the answer, not only the cost
+     - rejected
+   * - the ss_cold readout bracket stayed 1.4 to 1.9 mV wide, with 10 or
+       30 settling slots
+     - each decision leaves an outcome-dependent offset on a2, and
+       steps sized from a model of a2 overshot and alternated
+     - the source voltage is bisected, 0.38 to 0.80 mV at ss_cold
+   * - ss_cold samples 1 and 2 left 1.95 and 1.92 mV
+     - a2 - ref still drifts 2 to 6 mV over the search after 10 slots
+       (time constant about 38 us)
+     - open. 30 slots gave 0.74 and 0.93 mV in scratch runs, but that
+       version stopped at settling decisions with the 20 ns comb
+   * - a stopped transient still printed code, bracket and residual
+     - the figures were read from the part that had run
+     - the bench quits when the transient stops early
+
+The three samples a corner run on 21 December 2026 (``signoff sim`` on
+the bench of commit 72319e8) gave nulls of 32 to 41 at tt, 30 to 52 at
+ss_cold and 32 to 41 at ff_hot, all at least 8 codes from either end with
+sat low, and the threshold added exactly 10 in every sample. Their residuals
+were 1.20 to 1.27 mV at tt, 0.87 to 1.95 mV at ss_cold and 0.54 to 1.19 mV
+at ff_hot. Five tt samples of an earlier version gave a null sigma of about
+5.7 codes (5 mV), against the 3 mV budget, with the DAC's m= units making
+that figure pessimistic.
+
 4. Whole receiver
 =================
 
