@@ -28,12 +28,16 @@ Iinj   0 nota dc 0 ac 0
 * ---------------------------------------------------------------- next stage as load, clock held low
 Vclk   clkg 0 0
 Rclk   clkg clk 1k
-Xamp2  nfb a2 ref vcm clk ib_amp2 vdd 0 bbamp2
-Xcmp   a2 ref clk dout cxp cxn ib_cmp vdd 0 strongarm          ; comparator on a2, clock held low
+Xamp2  nfb a2 a2ref vcm clk ib_amp2 vdd 0 bbamp2
+Xcmp   a2 a2ref clk dout cxp cxn ib_cmp vdd 0 strongarm          ; comparator on a2, clock held low
 
 * The bleeds run at a few pA, so the default 1 pS gmin steps fail to find
 * the operating point at ss_cold. A smaller gmin lets the stepping converge.
 .option method=gear gmin=1e-15
+
+* At ss_cold the operating point also has a false state with vcm near
+* 0.25 V, so the solver starts from the real one.
+.nodeset v(vcm)={vdd/2} v(nota)={vdd/2} v(nfb)={vdd/2} v(a2)={vdd/2} v(a2ref)={vdd/2}
 .control
 set num_threads=1
 save v(nota) v(nfb) v(vcm) i(vinj)
