@@ -788,9 +788,11 @@ t_int from a short comparator transient. Its failures are listed below.
 5. Bench cost
 =============
 
-The table gives the wall time of each bench run in the CI run of commit
-b43575d, which ran its benches side by side on 8 cores with other work on
-the machine, so the CPU time of a run is at most its wall time.
+The table gives the wall time of each bench run in the clean-clone run of
+``bash .ci/run`` on commit 1bd9d78 on 21 December 2026, which took 50.0
+minutes on 8 cores and 358 CPU-minutes in all. The benches ran side by side
+on all 8 cores, so a run's CPU time is at most its wall time. The mds
+bench runs two decks at once.
 
 .. list-table::
    :header-rows: 1
@@ -799,44 +801,53 @@ the machine, so the CPU time of a run is at most its wall time.
      - tt
      - ss_cold
      - ff_hot
-   * - rise
-     - 16.9 min
-     - 17.1 min
-     - 16.3 min
-   * - mds (CPU, from the bench)
-     - 21.5 min
-     - 22.1 min
-     - 20.0 min
-   * - trim
-     - 1.9 min (stopped)
-     - 3.8 min
-     - 3.9 min
-   * - offset, one sample
-     - 1.9 min
-     - 1.7 to 1.9 min
-     - 1.6 min
-   * - power
-     - 5.0 min
-     -
-     -
-   * - ramp
-     - 12.7 min
-     - 11.9 min
-     - 14.1 min
-   * - bbhp
-     - 1.7 min
-     - 2.0 min
-     - 1.8 min
-   * - stab1, stab2
-     - under 10 s
-     - under 10 s
-     - under 10 s
    * - wake
-     - 5.0 min (stopped)
-     - over 60 min
-     - over 60 min
+     - 42.0 min
+     - 40.2 min
+     - 39.4 min
+   * - rise
+     - 13.1 min
+     - 13.6 min
+     - 13.6 min
+   * - ramp
+     - 8.8 min
+     - 8.5 min
+     - 9.2 min
+   * - trim
+     - 8.2 min
+     - 8.4 min
+     - 7.4 min
+   * - mds
+     - 5.5 min
+     - 6.1 min
+     - 4.1 min
+   * - offset, 20 samples
+     - 42 min (2.1 a sample)
+     - 39 min (2.0 a sample)
+     - 42 min (2.1 a sample)
+   * - power
+     - 3.5 min
+     -
+     -
+   * - kick
+     - 1.9 min
+     - 1.9 min
+     - 1.9 min
+   * - bbhp
+     - 0.7 min
+     - 0.6 min
+     - 0.6 min
+   * - stab1, stab2, sign
+     - under 10 s
+     - under 10 s
+     - under 10 s
 
-The plan's 20 minutes for wake assumed 250 devices at one Newton iteration a
-point. The receiver has about 430 devices, 200 of them in detbias's replica
-stacks, and takes about three iterations a point, with 28 % of the points
-rejected by the truncation-error control under carrier.
+The wake bench is the longest run, at 34 to 36 CPU-minutes a corner when
+run alone (design-time runs of commit a258c61), inside its 40-minute aim.
+That run's verdict was SIGNOFF FAIL on one item: the planted stab1 fault
+left stab1 at ss_cold without an operating point instead of failing it,
+because the bench shorted bbamp2's new replica output to its own vref
+source and its operating point fell into the false state with vcm near
+0.25 V. Commit a0e390c moves the replica output to its own node and gives
+the operating point a starting guess, and the fault then fails stab1 at
+51.8, 52.7 and 50.4 degrees.

@@ -39,8 +39,9 @@ All figures are schematic: the detector is not drawn yet, so the rows that
 the specification sets on the extracted detector (rise, mds) are judged on
 the schematic here. They come from design-time ``signoff sim`` runs of
 21 December 2026, one bench at one corner, on the circuits of the commit
-named in each row. The landing's own CI run (`bash .ci/run`) judges every
-row again. Rows not met are on the open list in signoff/pending with their
+named in each row, or from the clean-clone run of `bash .ci/run` on commit
+1bd9d78 (50 minutes on 8 cores), which gave the same figures for every
+other row. The landing's own CI run judges every row again. Rows not met are on the open list in signoff/pending with their
 reasons. The table gives the locked rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
@@ -48,12 +49,12 @@ reasons. The table gives the locked rows.
 | wake.mark_fired (tt row and every-corner row) | at least 3 | 3 | 3 | 3 | wake, a258c61 | met |
 | wake.quiet_fired (tt row and every-corner row) | 0 | 0 | 0 | 0 | as above | met |
 | rise.t90_us | at most 5 us (stretch 2 us) | 1.669 | 1.677 | 1.569 | rise, 754ef6f | met, stretch met |
-| mds.mds_dbm | at most -50 dBm (stretch -58) | -53.28 | -54.08 | -51.37 | mds, 754ef6f | met, stretch not met |
+| mds.mds_dbm | at most -50 dBm (stretch -58) | -53.16 | -53.94 | -51.33 | mds, CI run of 1bd9d78 | met, stretch not met |
 | power.analog_nw | at most 300 nW at tt | 235.2 | | | power, 754ef6f | met |
 | trim.step_mv | at most 1.0 mV | 0.964 | 0.843 | 0.926 | trim, a258c61 | met |
 | trim.range_mv | at least 24 mV | 30.1 | 26.3 | 29.0 | trim, a258c61 | met |
-| offset.residual_mv, 20 samples a corner | at most 1.5 mV | 1.27 (samples 1 to 3) | 1.95 (samples 1 to 3) | 1.19 (samples 1 to 3) | offset, 72319e8 | open: ss_cold samples 1 and 2 miss, because a2 - ref still drifts after 10 settling slots |
-| stab1.pm_deg | at least 60 deg | 96.1 | 92.0 | 100.0 | stab1, 7f82428 | met |
+| offset.residual_mv, 20 samples a corner | at most 1.5 mV | 1.42 (18 of 20 ran) | 2.12 (11 of 20 ran, 3 over) | 1.21 (18 of 20 ran) | offset, CI run of 1bd9d78 | open: samples stop at decisions, and at ss_cold a2 - ref still drifts after 10 settling slots |
+| stab1.pm_deg | at least 60 deg | 96.1 | 98.3 | 99.9 | stab1, a0e390c | met |
 | stab2.pm_deg | at least 60 deg | 87.7 | 87.8 | 92.1 | stab2, 7f82428 | met |
 | model.rise_error_pct | at most 15 % | | | | | open: the model is not built |
 | logic.failures | 0 | | | | | open: the logic bench is not built |
@@ -82,8 +83,8 @@ and 31 (ff_hot) and fired in every judged mark slot and in no quiet slot.
 An earlier ff_hot run stopped in the settling wait on a late
 regeneration, and the runs in the table went through once the bench
 placed a breakpoint every 5 ns through the regeneration as well, which
-every clocked whole-receiver bench now does. The offset bench's figures come from three of its twenty
-samples a corner.
+every clocked whole-receiver bench now does. In the CI run the offset search ended with its null at
+codes 19 to 52 in every sample that ran, at least 8 codes from either end.
 
 ## 3. Use
 
