@@ -8,7 +8,7 @@ RTL      := rtl/trim_search.sv rtl/trim_search_cosim.sv
 COSIM    := build/cosim/trim_search build/cosim/trim_search_nowait
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps cosim wake pytest signoff test clean
+.PHONY: all deps cosim wake crossings pytest signoff test clean
 
 all: cosim
 
@@ -31,6 +31,21 @@ build/cosim/trim_search_nowait: $(RTL)
 # whole receiver at the typical corner
 wake: deps cosim
 	signoff sim signoff/wakerx.toml wake --corner tt
+
+# Each block's shortest bench at the crossings of verify/wakerx-verify.toml,
+# kept out of CI. Logs go to build/crossings/CORNER.BENCH.log.
+CROSSINGS        := ss_hv_cold ss_hv_hot ff_lv_cold ff_lv_hot ss_rc_bcs ff_rc_wcs
+CROSSING_BENCHES := sign stab1 stab2 bbhp kick trim mds rise
+
+crossings: deps cosim
+	mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	        signoff sim verify/wakerx-verify.toml $$bench --corner $$corner \
+	            > build/crossings/$$corner.$$bench.log 2>&1 || status=1; \
+	        grep '^row ' build/crossings/$$corner.$$bench.log; \
+	    done; \
+	done; exit $$status
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
