@@ -269,6 +269,15 @@ about 3.5 us and passed.
        windows, and took 296 s at tt with a decision in every slot
      - regenerations outside the 30 ns windows
      - the comparator loads a2 and ref in bbhp with its clock held low
+   * - bbhp stopped with a 6e-20 s timestep at 287 us at the crossing of
+       ss devices at 1.32 V and 0 C, inside the 2 ns windows of a clock
+       edge
+     - nanprobe showed the outputs of the clock decoder's minimum
+       inverters at -6 to +7 V in Newton (10917 evaluations above 5 V,
+       428 above 50 V), because those nodes carried only device
+       capacitance and switch in picoseconds
+     - a 1 fF wire estimate on every decoder node (475 evaluations above
+       5 V, none above 50 V, and the run goes through)
 
 2.2 Switched-capacitor undershoot
 ---------------------------------
