@@ -227,44 +227,57 @@ table gives each finding with its fix and the test or run that covers it.
 
 The corrected plan was reviewed once more against the specification, with
 arithmetic and ``signoff validate``. Each finding below is fixed in the plan
-or in the work that followed.
+or in the work that followed, and the last column names what shows it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 52
+   :widths: 6 28 8 29 29
 
    * - #
      - Failing case
      - Severity
      - Fix
+     - Test or run
    * - P1
      - The CPU table summed to 407 CPU-minutes, not 330, and left out the
        faults and the detector's own configuration.
      - high
      - The table is itemised at about 400 CPU-minutes, 50 to 60 minutes
-       on 8 cores.
+       on 8 cores. The threshold case runs inside each offset sample.
+     - The cost table of the final CI run in the design notes, section 5.
+       The detector's own configuration waits for its layout, so its cost
+       is not measured yet.
    * - P2
      - One instance per DAC unit adds 115 devices and takes wake past its
        40 CPU-minutes.
      - high
      - The DAC keeps m= with a stated pessimistic offset figure (F8).
+     - wake's CPU a corner in the cost table, and design notes section 3.3.
    * - P3
      - The null window leaves 16.4 mV of total offset at the step floor,
        and the systematic part had no budget.
      - high
      - Systematic offset at most 4 mV at every corner and random sigma at
        most 3 mV. The trim range is measured from the centre code.
+     - Row ``kick_offset`` for the systematic part, the null codes that
+       ``offset`` prints for 20 samples a corner for the random part
+       (design notes section 3.5), and ``trim`` for the range from the
+       centre code.
    * - P4
      - A circuit fault in the detector could not move a figure of the
        model once the detector is simulated from its layout.
      - medium
      - The circuit fault goes into a schematic block that the model reads.
+     - Not built. The fault waits for the model and stays on the open
+       list.
    * - P5
      - A row still unmet after three attempts can stand at a release only
        with a mark in the locked file.
      - medium
      - The three attempts go in the design notes and the row stays in
        signoff/pending.
+     - signoff/pending, whose reason names the design notes section that
+       records the attempts.
 
 4. Review of the replica output stage
 =====================================
