@@ -35,10 +35,10 @@ XMpp    on    op    vdd   vdd sg13_lv_pmos w=0.5u  l=0.5u       ; cross-coupled 
 XMpn    op    on    vdd   vdd sg13_lv_pmos w=0.5u  l=0.5u       ; cross-coupled PMOS
 
 * ---------------------------------------------------------------- isolation switches
-* The switches open once set or reset rises, so the finishing pull-downs
-* below take the winning output to vss without draining xp, cs and the
-* input pair. With the outputs tied to xp and xn, a winner held at vss
-* drained the pair into deep triode and kicked its gates.
+* The switches open once set or reset rises, so the latch foot below takes
+* the winning output to vss without draining xp, cs and the input pair.
+* With the outputs tied to xp and xn, a winner held at vss drained the pair
+* into deep triode and kicked its gates.
 XMip    sp    iso   xp    vss sg13_lv_nmos w=1u    l=0.13u      ; twice the cross-couple width, little degeneration
 XMin    sn    iso   xn    vss sg13_lv_nmos w=1u    l=0.13u      ; twice the cross-couple width, little degeneration
 
@@ -78,12 +78,17 @@ XMbnn   reset clkn  vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; clears reset d
 XMls    set   nbias vss   vss sg13_lv_nmos w=0.3u  l=1u         ; tail unit, 10 nA against leakage
 XMlr    reset nbias vss   vss sg13_lv_nmos w=0.3u  l=1u         ; tail unit, 10 nA against leakage
 
-* ---------------------------------------------------------------- finishing pull-downs
-* Each detector pulls its own output to vss once the core is isolated. They
-* are kept weak, so the PMOS cross-couple still resolves a decision in which
-* both detectors start to rise.
-XMdp    on    set   vss   vss sg13_lv_nmos w=0.15u l=2u         ; long L, weaker than the PMOS cross-couple
-XMdn    op    reset vss   vss sg13_lv_nmos w=0.15u l=2u         ; long L, weaker than the PMOS cross-couple
+* ---------------------------------------------------------------- latch foot
+* Once the switches are open, sp and sn are pulled to vss, so the two
+* cross-coupled pairs finish the decision as a full latch and the winning
+* output ends at vss. Minimum length is chosen for leakage: these devices
+* sit on xp and xn through the switches during evaluation, and a long
+* NMOS leaks about 3 nA at ff_hot, which pulled op and on down together
+* before the input had been integrated.
+XMisbp  isob  iso   vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum logic
+XMisbn  isob  iso   vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum logic
+XMfp    sp    isob  vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum, lowest leakage at ff_hot
+XMfn    sn    isob  vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum, lowest leakage at ff_hot
 
 * ---------------------------------------------------------------- tail enable and isolation
 * The tail stops and the switches open once set or reset rises. Left on,
@@ -122,6 +127,7 @@ Cw_rst  reset vss 1f
 Cw_clki clki  vss 2f
 Cw_en   en    vss 1f
 Cw_iso  iso   vss 1f
+Cw_isob isob  vss 1f
 Cw_sp   sp    vss 1f
 Cw_sn   sn    vss 1f
 Cw_dout dout  vss 2f
