@@ -78,18 +78,6 @@ XMbnn   reset clkn  vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; clears reset d
 XMls    set   nbias vss   vss sg13_lv_nmos w=0.3u  l=1u         ; tail unit, 10 nA against leakage
 XMlr    reset nbias vss   vss sg13_lv_nmos w=0.3u  l=1u         ; tail unit, 10 nA against leakage
 
-* ---------------------------------------------------------------- latch foot
-* Once the switches are open, sp and sn are pulled to vss, so the two
-* cross-coupled pairs finish the decision as a full latch and the winning
-* output ends at vss. Minimum length is chosen for leakage: these devices
-* sit on xp and xn through the switches during evaluation, and a long
-* NMOS leaks about 3 nA at ff_hot, which pulled op and on down together
-* before the input had been integrated.
-XMisbp  isob  iso   vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum logic
-XMisbn  isob  iso   vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum logic
-XMfp    sp    isob  vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum, lowest leakage at ff_hot
-XMfn    sn    isob  vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum, lowest leakage at ff_hot
-
 * ---------------------------------------------------------------- tail enable and isolation
 * The tail stops and the switches open once set or reset rises. Left on,
 * the tail drains xp, xn and cs to vss after the decision, and the pair,
@@ -104,6 +92,18 @@ XMis1p  iso1  set   vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum logic
 XMis2p  iso   reset iso1  vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum logic
 XMis1n  iso   set   vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum logic
 XMis2n  iso   reset vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum logic
+
+* ---------------------------------------------------------------- latch foot
+* Once the switches are open, sp and sn are pulled to vss, so the two
+* cross-coupled pairs finish the decision as a full latch and the winning
+* output ends at vss. The foot devices have minimum length, because they
+* hang on xp and xn through the switches during evaluation. Long NMOS
+* devices leak about 3 nA each at ff_hot, and as output pull-downs they
+* took op and on down together before the input had been integrated.
+XMisbp  isob  iso   vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum logic
+XMisbn  isob  iso   vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum logic
+XMfp    sp    isob  vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum, lowest leakage at ff_hot
+XMfn    sn    isob  vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum, lowest leakage at ff_hot
 
 * ---------------------------------------------------------------- SR latch
 * set rises when inp wins. Both inputs are low through precharge, so the
