@@ -35,7 +35,7 @@ XMpp    on    op    vdd   vdd sg13_lv_pmos w=0.5u  l=0.5u       ; cross-coupled 
 XMpn    op    on    vdd   vdd sg13_lv_pmos w=0.5u  l=0.5u       ; cross-coupled PMOS
 
 * ---------------------------------------------------------------- isolation switches
-* The switches open once set or reset rises, so the latch foot below takes
+* The switches open once set or reset rises, so the pull-downs below take
 * the winning output to vss without draining xp, cs and the input pair.
 * With the outputs tied to xp and xn, a winner held at vss drained the pair
 * into deep triode and kicked its gates.
@@ -93,17 +93,20 @@ XMis2p  iso   reset iso1  vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum logic
 XMis1n  iso   set   vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum logic
 XMis2n  iso   reset vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum logic
 
-* ---------------------------------------------------------------- latch foot
-* Once the switches are open, sp and sn are pulled to vss, so the two
-* cross-coupled pairs finish the decision as a full latch and the winning
-* output ends at vss. The foot devices have minimum length, because they
-* hang on xp and xn through the switches during evaluation. Long NMOS
-* devices leak about 3 nA each at ff_hot, and as output pull-downs they
-* took op and on down together before the input had been integrated.
-XMisbp  isob  iso   vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum logic
-XMisbn  isob  iso   vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum logic
-XMfp    sp    isob  vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum, lowest leakage at ff_hot
-XMfn    sn    isob  vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum, lowest leakage at ff_hot
+* ---------------------------------------------------------------- finishing pull-downs
+* Each detector pulls its own output to vss once it has risen, and the
+* PMOS cross-couple lifts the loser to vdd. The long lower device keeps the
+* pull-down to a few microamps, so the cross-couple still resolves a
+* decision in which both detectors start to rise. A minimum-length device
+* on top holds the leakage at ff_hot to a fraction of a nanoamp, because a
+* long device alone leaked about 3 nA there and took op and on down
+* together before the input had been integrated. A foot that pulled sp and
+* sn straight to vss was rejected, because its regeneration was too fast
+* for the benches' 2 ns step and the latch came out in the wrong state.
+XMdp    on    set   dp    vss sg13_lv_nmos w=0.15u l=0.13u      ; short L for low leakage
+XMdpl   dp    set   vss   vss sg13_lv_nmos w=0.15u l=2u         ; long L, weaker than the PMOS cross-couple
+XMdn    op    reset dn    vss sg13_lv_nmos w=0.15u l=0.13u      ; short L for low leakage
+XMdnl   dn    reset vss   vss sg13_lv_nmos w=0.15u l=2u         ; long L, weaker than the PMOS cross-couple
 
 * ---------------------------------------------------------------- SR latch
 * set rises when inp wins. Both inputs are low through precharge, so the
@@ -127,9 +130,10 @@ Cw_rst  reset vss 1f
 Cw_clki clki  vss 2f
 Cw_en   en    vss 1f
 Cw_iso  iso   vss 1f
-Cw_isob isob  vss 1f
 Cw_sp   sp    vss 1f
 Cw_sn   sn    vss 1f
+Cw_dp   dp    vss 1f
+Cw_dn   dn    vss 1f
 Cw_dout dout  vss 2f
 
 .ends strongarm
