@@ -95,20 +95,21 @@ XMis2n  iso   reset vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum logic
 
 * ---------------------------------------------------------------- finishing pull-downs
 * Each detector pulls its own output to vss once it has risen, and the
-* PMOS cross-couple lifts the loser to vdd. The long, always-on lower
-* device keeps the pull-down to a few microamps, so the cross-couple still
-* resolves a decision in which both detectors start to rise. It also holds
-* dp and dn at vss, because with both devices switched the middle node
-* floated and the trim bench stopped at decisions with a 2.5e-21 s step.
-* The switched device on top has minimum length for leakage. A long device
-* alone leaked about 3 nA at ff_hot and took op and on down together before
-* the input had been integrated. A foot that pulled sp and sn straight to
-* vss was rejected, because its regeneration was too fast for the benches'
-* 2 ns step and the latch came out in the wrong state.
+* PMOS cross-couple lifts the loser to vdd. The long lower device is always
+* on and keeps the pull-down to about a microamp, so the cross-couple still
+* resolves a decision in which both detectors start to rise, and set and
+* reset rise over several nanoseconds. It also holds dp and dn at vss, so
+* no node floats between the two devices. At l = 2 um the trim bench
+* stopped at decisions with a 2.5e-21 s step. The switched device on top
+* has minimum length for leakage. A long device alone leaked about 3 nA at
+* ff_hot and took op and on down together before the input had been
+* integrated. A foot that pulled sp and sn straight to vss was rejected,
+* because its regeneration was too fast for the benches' 2 ns step and the
+* latch came out in the wrong state.
 XMdp    on    set   dp    vss sg13_lv_nmos w=0.15u l=0.13u      ; short L for low leakage
-XMdpl   dp    vdd   vss   vss sg13_lv_nmos w=0.15u l=2u         ; long L, weaker than the PMOS cross-couple
+XMdpl   dp    vdd   vss   vss sg13_lv_nmos w=0.15u l=8u         ; long L, about 1 uA, slows the detector edge
 XMdn    op    reset dn    vss sg13_lv_nmos w=0.15u l=0.13u      ; short L for low leakage
-XMdnl   dn    vdd   vss   vss sg13_lv_nmos w=0.15u l=2u         ; long L, weaker than the PMOS cross-couple
+XMdnl   dn    vdd   vss   vss sg13_lv_nmos w=0.15u l=8u         ; long L, about 1 uA, slows the detector edge
 
 * ---------------------------------------------------------------- SR latch
 * set rises when inp wins. Both inputs are low through precharge, so the
