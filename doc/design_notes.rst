@@ -444,8 +444,53 @@ bench (bbamp1 through 1.6 MOhm a side, bbamp2, strongarm, trimdac at code
        142 mV a microsecond after the clk rise and the run stopped: with
        the loser at vdd, XMnp joins the winner to xp, so a winner at vss
        drains xp, cs and the input pair into deep triode, the first-cut
-       kick again. Isolating the outputs from xp and xn after the decision
-       was not tried. The trim bench prints winner_mv and loser_mv.
+       kick again. Isolating the core from xp and xn is listed in the
+       rows below. The trim bench prints winner_mv and loser_mv.
+   * - with NMOS switches between the cross-coupled NMOS sources (sp, sn)
+       and xp, xn, opened by NOR(set, reset), sp and sn came back from
+       precharge only to about 1.05 V at tt, 12 mV apart after one
+       decision (scratch single-evaluation transient)
+     - an NMOS switch stops passing charge a threshold below vdd
+     - a precharge device on sp and on sn
+   * - with the switches and a 0.15 by 2 um pull-down on each output,
+       gated by its own detector, the trim bench at ff_hot read no fire at
+       code 0 up to a2 - ref = 54 mV and then stopped with a 2.5e-21 s
+       step (commit e29fce2). At tt it met every trim row, with the winner
+       within 15 uV of vss and the loser within 3 uV of vdd, and the kick
+       bench gave 2.32, 3.60 and 0.20 mV at tt, ss_cold and ff_hot.
+     - the long pull-down leaks about 3 nA at ff_hot with its gate at
+       vss, which took op and on down together before the input had been
+       integrated, so the latch decided from its own asymmetry
+     - a minimum-length device on top of each pull-down (0.25 nA)
+   * - a foot that pulled sp and sn to vss once the switches were open
+       gave trim steps of 1.92 mV at ss_cold and 1.46 mV at ff_hot
+       (commit 7fdb726, runs stopped after codes 1 and 2)
+     - the footed latch regenerates in tens of picoseconds, and across the
+       bench's 2 ns step the solution landed in the wrong state. A scratch
+       evaluation at ss_cold decided for reset with 50 ps steps and for
+       set with 2 ns.
+     - rejected in favour of weak pull-downs on the outputs
+   * - with the pull-downs made of a minimum-length switched device over a
+       0.15 by 2 um device, the trim bench stopped with a 2.5e-21 s step
+       at a decision, at ss_cold and at ff_hot, whether the lower device
+       was switched (commit 1de40db, at code 0) or always on (commit
+       f848140, at code 1)
+     - probably the winner's fall in a few nanoseconds, which switches set
+       and reset fast against the 2 ns step. nanprobe, on a scratch
+       evaluation that repeated the ss_cold stop, showed the SR latch and
+       the tail enable above 5 V first.
+     - the lower device lengthened to 8 um, so the winner falls in about
+       15 ns at ss_cold
+   * - with the 8 um pull-downs (commit cf9427a), the trim bench stopped
+       with a 2.5e-21 s step at a decision, at ff_hot in the 16th
+       evaluation and at ss_cold in the repeat of code 0. The ss_cold trip
+       lines up to code 63 give steps of 0.77 to 0.78 mV and a range of
+       24.6 mV, against 26.3 mV before, because sp and sn add to the
+       capacitance of xp and xn. The kick bench gave 0.86 mV at ff_hot.
+     - not found. In a rejected iterate 97 ns before the stop, nanprobe
+       showed xp at -8.2 V and cs at 6.5 V around the isolation switch, and
+       the first non-finite values came from the SR latch.
+     - open, so the switches and pull-downs are not in the design
    * - a trim bench that bisected the trip point in one clocked transient
        did not converge in 10 decisions a code at 59 of 64 codes, and
        cost about 90 CPU-minutes a corner

@@ -29,29 +29,16 @@ XMinp   xp    inp   cs    vss sg13_lv_nmos w=0.22u l=22u        ; 4.8 um^2 for o
 XMinn   xn    inn   cs    vss sg13_lv_nmos w=0.22u l=22u        ; 4.8 um^2 for offset, long for strong inversion
 
 * ---------------------------------------------------------------- regenerative core
-XMnp    on    op    sp    vss sg13_lv_nmos w=0.5u  l=0.5u       ; cross-coupled NMOS, L above min for matching
-XMnn    op    on    sn    vss sg13_lv_nmos w=0.5u  l=0.5u       ; cross-coupled NMOS, L above min for matching
+XMnp    on    op    xp    vss sg13_lv_nmos w=0.5u  l=0.5u       ; cross-coupled NMOS, L above min for matching
+XMnn    op    on    xn    vss sg13_lv_nmos w=0.5u  l=0.5u       ; cross-coupled NMOS, L above min for matching
 XMpp    on    op    vdd   vdd sg13_lv_pmos w=0.5u  l=0.5u       ; cross-coupled PMOS
 XMpn    op    on    vdd   vdd sg13_lv_pmos w=0.5u  l=0.5u       ; cross-coupled PMOS
-
-* ---------------------------------------------------------------- isolation switches
-* The switches open once set or reset rises, so the pull-downs below take
-* the winning output to vss without draining xp, cs and the input pair.
-* With the outputs tied to xp and xn, a winner held at vss drained the pair
-* into deep triode and kicked its gates.
-XMip    sp    iso   xp    vss sg13_lv_nmos w=1u    l=0.13u      ; twice the cross-couple width, little degeneration
-XMin    sn    iso   xn    vss sg13_lv_nmos w=1u    l=0.13u      ; twice the cross-couple width, little degeneration
 
 * ---------------------------------------------------------------- precharge
 XMrxp   xp    clki  vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum, 2.5 us to reset
 XMrxn   xn    clki  vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum, 2.5 us to reset
 XMrop   on    clki  vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum, 2.5 us to reset
 XMron   op    clki  vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum, 2.5 us to reset
-
-* sp and sn get their own precharge, because the NMOS switches alone leave
-* them a threshold below vdd, at a level that depends on the last decision.
-XMrsp   sp    clki  vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum, 2.5 us to reset
-XMrsn   sn    clki  vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum, 2.5 us to reset
 
 * cs has no precharge device. Once the tail stops, the pair holds cs just
 * below vcm as a follower, so the next evaluation moves only the pair's
@@ -63,9 +50,9 @@ XMrsn   sn    clki  vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum, 2.5 u
 * evaluation. A static inverter here would conduct for the microsecond the
 * winning output takes to fall through mid-rail at the tail current. Both
 * detectors look the same to on and op whatever the latch holds. Nothing
-* may feed back from the detectors into xp and xn: a pull-down there driven
-* from set or reset acted before regeneration had finished and made the
-* trim steps erratic (0.56 to 1.43 mV).
+* may feed back from the detectors into the core: a pull-down on xp or xn
+* driven from set or reset acted before regeneration had finished and made
+* the trim steps erratic (0.56 to 1.43 mV).
 XMbpp   set   on    vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u      ; rises once on falls a threshold
 XMbpn   set   clkn  vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; clears set during precharge
 XMbnp   reset op    vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u      ; rises once op falls a threshold
@@ -78,38 +65,16 @@ XMbnn   reset clkn  vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; clears reset d
 XMls    set   nbias vss   vss sg13_lv_nmos w=0.3u  l=1u         ; tail unit, 10 nA against leakage
 XMlr    reset nbias vss   vss sg13_lv_nmos w=0.3u  l=1u         ; tail unit, 10 nA against leakage
 
-* ---------------------------------------------------------------- tail enable and isolation
-* The tail stops and the switches open once set or reset rises. Left on,
-* the tail drains xp, xn and cs to vss after the decision, and the pair,
-* then deep in triode, pulled its gate charge from inp and inn.
+* ---------------------------------------------------------------- tail enable
+* The tail stops once set or reset rises. Left on, it drains xp, xn and cs
+* to vss after the decision, and the pair, then deep in triode, pulled its
+* gate charge from inp and inn.
 XMen1p  en1   clkn  vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum logic
 XMen2p  en2   set   en1   vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum logic
 XMen3p  en    reset en2   vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum logic
 XMen1n  en    clkn  vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum logic
 XMen2n  en    set   vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum logic
 XMen3n  en    reset vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum logic
-XMis1p  iso1  set   vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum logic
-XMis2p  iso   reset iso1  vdd sg13_lv_pmos w=0.3u  l=0.13u      ; minimum logic
-XMis1n  iso   set   vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum logic
-XMis2n  iso   reset vss   vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum logic
-
-* ---------------------------------------------------------------- finishing pull-downs
-* Each detector pulls its own output to vss once it has risen, and the
-* PMOS cross-couple lifts the loser to vdd. The long lower device is always
-* on and keeps the pull-down to about a microamp, so the cross-couple still
-* resolves a decision in which both detectors start to rise, and set and
-* reset rise over several nanoseconds. It also holds dp and dn at vss, so
-* no node floats between the two devices. At l = 2 um the trim bench
-* stopped at decisions with a 2.5e-21 s step. The switched device on top
-* has minimum length for leakage. A long device alone leaked about 3 nA at
-* ff_hot and took op and on down together before the input had been
-* integrated. A foot that pulled sp and sn straight to vss was rejected,
-* because its regeneration was too fast for the benches' 2 ns step and the
-* latch came out in the wrong state.
-XMdp    on    set   dp    vss sg13_lv_nmos w=0.15u l=0.13u      ; short L for low leakage
-XMdpl   dp    vdd   vss   vss sg13_lv_nmos w=0.15u l=8u         ; long L, about 1 uA, slows the detector edge
-XMdn    op    reset dn    vss sg13_lv_nmos w=0.15u l=0.13u      ; short L for low leakage
-XMdnl   dn    vdd   vss   vss sg13_lv_nmos w=0.15u l=8u         ; long L, about 1 uA, slows the detector edge
 
 * ---------------------------------------------------------------- SR latch
 * set rises when inp wins. Both inputs are low through precharge, so the
@@ -132,11 +97,6 @@ Cw_set  set   vss 1f
 Cw_rst  reset vss 1f
 Cw_clki clki  vss 2f
 Cw_en   en    vss 1f
-Cw_iso  iso   vss 1f
-Cw_sp   sp    vss 1f
-Cw_sn   sn    vss 1f
-Cw_dp   dp    vss 1f
-Cw_dn   dn    vss 1f
 Cw_dout dout  vss 2f
 
 .ends strongarm
