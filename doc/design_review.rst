@@ -198,8 +198,11 @@ table gives each finding with its fix and the test or run that covers it.
      - The comparator tail stops before regeneration has ended, so op
        parks at mid-rail and the latch is set from half-swing nodes.
      - medium
-     - The tail stops only once set or reset has reached full swing.
-     - ``trim`` prints the levels of op and on at the end of evaluation.
+     - Not repaired. Three ways of finishing the winner to vss failed
+       (design notes section 3.1), so the tail stop stays as it is and the
+       finding is on the open list.
+     - ``trim`` prints the levels of op and on at the end of evaluation
+       (winner_mv and loser_mv).
    * - F8
      - The DAC units written with m= share one mismatch draw a bit.
      - medium
