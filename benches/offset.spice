@@ -44,7 +44,7 @@ Cload   dout  0 2f                         ; logic flop input
 * falling edges later. Six slots then read the trip point at the null code.
 * A second search, with the datasheet threshold of 10 codes on the pins,
 * follows one slot of reset.
-.param settle   = 10
+.param settle   = 30
 .param nread    = 6
 .param t_rel    = {3.24u + 5u*settle}
 .param t_search = {4.49u + 5u*settle}
@@ -81,17 +81,25 @@ Rlog0   logic0 code0 1k
 * ---------------------------------------------------------------- step bounds
 .include $ROOT/benches/clockbreak.spice
 
-* The tail enable falls 0.3 to 0.75 us after the rise over the corners, so a
-* breakpoint every 20 ns from 0.25 to 0.85 us keeps the step short across
-* each decision of the searches and the readout. The settling slots go
-* without it to save time.
-* Points from: python3 -c "print(' '.join('%dn %s' % (250 + 20*k, '0.001' if k % 2 else '0') for k in range(31)))"
-Vdec    dec   0 pwl(0 0 250n 0 270n 0.001 290n 0 310n 0.001 330n 0 350n 0.001 370n 0
-+ 390n 0.001 410n 0 430n 0.001 450n 0 470n 0.001 490n 0 510n 0.001 530n 0
-+ 550n 0.001 570n 0 590n 0.001 610n 0 630n 0.001 650n 0 670n 0.001 690n 0
-+ 710n 0.001 730n 0 750n 0.001 770n 0 790n 0.001 810n 0 830n 0.001 850n 0
-+ 5000n 0) td={t_search} r=0
-Rdec    dec   0 1k
+* Vedge adds its own breakpoints to those of clockbreak.spice, for two
+* reasons. ngspice drops the first breakpoint of each repeat of a PWL source,
+* and clockbreak.spice repeats from the clk rise, so from the second slot on
+* the step leaving the rise start was 10 ns long (4492n restores it). The
+* minimum inverter chains of the bbamp2 and comparator clocks switch 8 to
+* 12 ns after the rise starts and 12 to 16 ns after the fall starts at every
+* corner, with edges of a few tens of ps, and a 0.12 ns step into such an
+* edge sent Newton to 16 V. Breakpoints every 0.5 ns over 7 to 13 ns and
+* 11 to 17 ns after the edges cover them. Vedge repeats from 0.49 us ahead of
+* the rise, where the lost breakpoint (4200n) does no harm.
+* Points from: python3 -c "t=[4200,4492]+[4497+k/2 for k in range(13)]+[7001+k/2 for k in range(13)];
+* print(' '.join('%gn %s'%(x,'0.001' if i%2==0 else '0') for i,x in enumerate(t)))"
+Vedge   edge  0 pwl(0 0 4000n 0
++ 4200n 0.001 4492n 0 4497n 0.001 4497.5n 0 4498n 0.001 4498.5n 0 4499n 0.001
++ 4499.5n 0 4500n 0.001 4500.5n 0 4501n 0.001 4501.5n 0 4502n 0.001 4502.5n 0
++ 4503n 0.001 7001n 0 7001.5n 0.001 7002n 0 7002.5n 0.001 7003n 0 7003.5n 0.001
++ 7004n 0 7004.5n 0.001 7005n 0 7005.5n 0.001 7006n 0 7006.5n 0.001 7007n 0
++ 9000n 0) r=4000n
+Redge   edge  0 1k
 
 .control
 set num_threads=1
@@ -105,7 +113,7 @@ save v(a2) v(ref) v(vdd) v(dout) v(done) v(sat) v(xcmp.en) v(code5) v(code4) v(c
 * settle, nread and the times below must follow the schedule parameters.
 let period = 5e-6
 let lead = 3.4e-6
-let settle = 10
+let settle = 30
 let nread = 6
 let first = 4.49e-6 + (settle + 11)*period
 let tstop = 3.24e-6 + (settle + 12 + nread)*period + 55e-6
@@ -257,7 +265,9 @@ if tlast < tstop - 1e-9
   echo "offset: the transient stopped at $&tlast s"
   quit 1
 end
-rusage totaltime
+rusage time
+rusage totiter
+rusage accept
 
 if loknown = 0
   echo "offset: the trip point lies above the readout"
