@@ -44,6 +44,11 @@ Cload   dout  0 2f                         ; logic flop input
 * falling edges later. Six slots then read the trip point at the null code.
 * A second search, with the datasheet threshold of 10 codes on the pins,
 * follows one slot of reset.
+*
+* The logic waits 64 slots before its search in silicon and one in the
+* image, so the bench settles 30 slots ahead of it. a2 - ref settles with a
+* time constant of about 38 us at ss_cold, and after 10 slots it still
+* drifted 2 to 6 mV over the search.
 .param settle   = 30
 .param nread    = 6
 .param t_rel    = {3.24u + 5u*settle}
