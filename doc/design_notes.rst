@@ -526,11 +526,29 @@ carries are measured directly.
 ----------------
 
 The offset bench runs bbamp2 with its replica, strongarm, trimdac and the
-start-up logic through d_cosim for one mismatch sample: 10 settling slots,
+start-up logic through d_cosim for one mismatch sample: 30 settling slots,
 the search, six decisions that bisect the source voltage to read the trip
 point at the null code in terms of a2 - ref, and a second search with the
 threshold code 10 on the pins, which must end at its own null plus 10. The
-table gives its failures.
+logic waits 64 slots in silicon and one in the bench's image. After 10
+slots a2 - ref still drifted 2 to 6 mV over the search at ss_cold, and
+after 30 it drifts by less than 1 mV (table of runs below).
+
+The bench includes benches/clockbreak.spice and adds its own breakpoint
+source, Vedge. Vedge puts a breakpoint 2 ns after each clk rise starts and
+one every 0.5 ns from 7 to 13 ns after each rise starts and from 11 to
+17 ns after each fall starts, where the minimum inverter chains of the
+bbamp2 and comparator clocks switch. In single-slot runs (tt sample 5,
+ss_cold and ff_hot sample 1) the chain outputs crossed 0.6 V 8.4 to
+11.7 ns after the rise started and 12.8 to 15.3 ns after the fall started.
+The 20 ns comb that the search slots had was dropped, because its points lie
+on the 5 ns points of clockbreak.spice.
+
+A sample takes about 1.5 times the Newton iterations of the 10-slot bench
+(233,353 against 153,463 at ss_cold sample 1, hand runs of 21 December
+2026, and 233,332 to 241,926 over the runs listed below), which scales the
+106 CPU-seconds of the 10-slot bench on a quiet machine to 160 to 170. The
+table gives the bench's failures.
 
 .. list-table::
    :header-rows: 1
@@ -561,20 +579,195 @@ table gives its failures.
    * - ss_cold samples 1 and 2 left 1.95 and 1.92 mV
      - a2 - ref still drifts 2 to 6 mV over the search after 10 slots
        (time constant about 38 us)
-     - open. 30 slots gave 0.74 and 0.93 mV in scratch runs, but that
-       version stopped at settling decisions with the 20 ns comb
+     - 30 settling slots (table of runs below)
    * - a stopped transient still printed code, bracket and residual
      - the figures were read from the part that had run
      - the bench quits when the transient stops early
+   * - 13 of the 60 samples of the CI run of commit 1bd9d78 stopped with
+       a timestep near 1e-19 s, the first at tt sample 5 at 9.49 us, the
+       start of the second clk rise
+     - ngspice drops the first breakpoint after each repeat of a PWL
+       source, and the source of clockbreak.spice repeats from the rise
+       start, so from the second slot on the step leaving it was 10 ns
+       long. nanprobe showed en1, the inner node of the comparator's
+       tail-enable NOR, at 40.9 V and bbamp2's switch phase ps at -5.2 V
+       in that step. Only tt sample 5 was traced, and the other 12 were
+       not rerun on that bench
+     - Vedge restores the breakpoint 2 ns after each rise
+   * - with that breakpoint back, tt sample 5 stopped at 22.0044 us,
+       14.4 ns after a clk fall
+     - a 0.12 ns step into the edge of bbamp2's clock chain, with ps at
+       15.9 V and pdb at -8.7 V in nanprobe. The chain's inner nodes carry
+       only device capacitance, and their edges take a few tens of ps
+     - Vedge's 0.5 ns breakpoints across the chain edges. Over the first
+       60 us of tt sample 5 there were no evaluations above 5 V with
+       0.2 or 0.5 ns spacing and 4 with 1 ns, against 1,882 up to the
+       stop with the rise breakpoint alone
+   * - ss_cold sample 8 ended at the start with no figure (the search did
+       not finish)
+     - the operating point failed. At ss_cold gmin and source stepping
+       failed in every sample run here, and ngspice fell back to a
+       transient operating point, which failed for sample 8. An op
+       without the .ic on dout ended with vcm at 0.25 V in sample 1 and
+       0.26 V in sample 8 (0.60 V at tt sample 1). Whether the transient
+       operating points of the samples that ran start in that state was
+       not checked
+     - open. A vcm near 0.25 V at ss_cold was also the false state of the
+       stab1 run in section 5, Bench cost. Nodesets on iref, ib_amp2,
+       ib_cmp, bbamp2's bleed gates and summing nodes let the transient
+       operating point of sample 8 converge in a scratch run (null 27,
+       0.59 mV, threshold added 10). They were not run on the other
+       samples, so the bench does not carry them
 
-The three samples a corner run on 21 December 2026 (``signoff sim`` on
-the bench of commit 72319e8) gave nulls of 32 to 41 at tt, 30 to 52 at
-ss_cold and 32 to 41 at ff_hot, all at least 8 codes from either end with
-sat low, and the threshold added exactly 10 in every sample. Their residuals
-were 1.20 to 1.27 mV at tt, 0.87 to 1.95 mV at ss_cold and 0.54 to 1.19 mV
-at ff_hot. Five tt samples of an earlier version gave a null sigma of about
-5.7 codes (5 mV), against the 3 mV budget, with the DAC's m= units making
-that figure pessimistic.
+The table lists every run of the bench of commit 9fe0c14 (17cff4f changed
+only its comments), made on 21 December 2026 from the deck that ``signoff
+sim`` generates, with the seed set by hand to the sample number as ``signoff
+sim`` sets it. Two ran at a time on a machine
+shared with other simulations (load average about 5 on 8 cores), so the CPU
+seconds are well above a quiet machine's. Every sample with an operating point
+ran to the end of its transient, and its null was at least 8 codes from either
+end with sat low. Samples not listed were not run on this bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sample
+     - Null code
+     - Residual (mV)
+     - Threshold added
+     - Drift over the search (mV)
+     - CPU (s)
+   * - tt
+     - 1
+     - 33
+     - 1.07
+     - 10
+     - 0.00
+     - 469
+   * - tt
+     - 2
+     - 41
+     - 0.73
+     - 10
+     - 0.27
+     - 328
+   * - tt
+     - 3
+     - 31
+     - 1.35
+     - 10
+     - 0.15
+     - 294
+   * - tt
+     - 4
+     - 33
+     - 1.06
+     - 10
+     - 0.02
+     - 431
+   * - tt
+     - 5
+     - 23
+     - 0.62
+     - 10
+     - 0.36
+     - 399
+   * - ss_cold
+     - 1
+     - 34
+     - 0.72
+     - 10
+     - 0.19
+     - 411
+   * - ss_cold
+     - 2
+     - 42
+     - 0.93
+     - 10
+     - 0.66
+     - 394
+   * - ss_cold
+     - 3
+     - 30
+     - 0.54
+     - 10
+     - 0.10
+     - 440
+   * - ss_cold
+     - 4
+     - 34
+     - 0.65
+     - 10
+     - 0.21
+     - 493
+   * - ss_cold
+     - 5
+     - 21
+     - 0.84
+     - 10
+     - 0.18
+     - 337
+   * - ss_cold
+     - 6
+     - 37
+     - 0.39
+     - 10
+     - 0.18
+     - 315
+   * - ss_cold
+     - 7
+     - 39
+     - 0.73
+     - 10
+     - 0.27
+     - 340
+   * - ss_cold
+     - 8
+     - no operating point (no figures)
+     -
+     -
+     -
+     - 6
+   * - ss_cold
+     - 9
+     - 21
+     - 1.13
+     - 10
+     - 0.03
+     - 307
+   * - ff_hot
+     - 1
+     - 32
+     - 0.40
+     - 10
+     - 0.06
+     - 417
+   * - ff_hot
+     - 2
+     - 40
+     - 1.06
+     - 10
+     - 0.30
+     - 481
+   * - ff_hot
+     - 3
+     - 34
+     - 1.08
+     - 10
+     - 0.41
+     - 364
+   * - ff_hot
+     - 4
+     - 31
+     - 0.90
+     - 10
+     - 0.08
+     - 343
+
+Five tt samples of an earlier version gave a null sigma of about 5.7 codes
+(5 mV), against the 3 mV budget, with the DAC's m= units making that figure
+pessimistic.
 
 4. Whole receiver
 =================
