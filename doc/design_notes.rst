@@ -538,9 +538,10 @@ The bench includes benches/clockbreak.spice and adds its own breakpoint
 source, Vedge. Vedge puts a breakpoint 2 ns after each clk rise starts and
 one every 0.5 ns from 7 to 13 ns after each rise starts and from 11 to
 17 ns after each fall starts, where the minimum inverter chains of the
-bbamp2 and comparator clocks switch. In single-slot runs (tt sample 5,
-ss_cold and ff_hot sample 1) the chain outputs crossed 0.6 V 8.4 to
-11.7 ns after the rise started and 12.8 to 15.3 ns after the fall started.
+bbamp2 and comparator clocks switch. In short runs through the second slot
+(tt sample 5, ss_cold and ff_hot sample 1) the chain outputs crossed 0.6 V
+8.4 to 11.7 ns after the rise started and 12.8 to 15.3 ns after the fall
+started.
 The 20 ns comb that the search slots had was dropped, because its points lie
 on the 5 ns points of clockbreak.spice.
 
