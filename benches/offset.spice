@@ -35,6 +35,11 @@ Cload   dout  0 2f                         ; logic flop input
 * The SR latch has no preferred state at the operating point, so it starts
 * cleared.
 .ic v(dout)=0
+
+* The bleeds run at a few pA, so with the default 1 pS gmin the stepping
+* fails at ss_cold and the transient operating point can start vcm near
+* 0.26 V (sample 8 found none). A smaller gmin finds the operating point.
+.option gmin=1e-15
 .nodeset v(vcm)={vdd/2} v(a2)={vdd/2} v(ref)={vdd/2}
 
 * ---------------------------------------------------------------- schedule
@@ -85,26 +90,6 @@ Rlog0   logic0 code0 1k
 
 * ---------------------------------------------------------------- step bounds
 .include $ROOT/benches/clockbreak.spice
-
-* Vedge adds its own breakpoints to those of clockbreak.spice, for two
-* reasons. ngspice drops the first breakpoint of each repeat of a PWL source,
-* and clockbreak.spice repeats from the clk rise, so from the second slot on
-* the step leaving the rise start was 10 ns long (4492n restores it). The
-* minimum inverter chains of the bbamp2 and comparator clocks switch 8 to
-* 12 ns after the rise starts and 12 to 16 ns after the fall starts at every
-* corner, with edges of a few tens of ps, and a 0.12 ns step into such an
-* edge sent Newton to 16 V. Breakpoints every 0.5 ns over 7 to 13 ns and
-* 11 to 17 ns after the edges cover them. Vedge repeats from 0.49 us ahead of
-* the rise, where the lost breakpoint (4200n) does no harm.
-* Points from: python3 -c "t=[4200,4492]+[4497+k/2 for k in range(13)]+[7001+k/2 for k in range(13)];
-* print(' '.join('%gn %s'%(x,'0.001' if i%2==0 else '0') for i,x in enumerate(t)))"
-Vedge   edge  0 pwl(0 0 4000n 0
-+ 4200n 0.001 4492n 0 4497n 0.001 4497.5n 0 4498n 0.001 4498.5n 0 4499n 0.001
-+ 4499.5n 0 4500n 0.001 4500.5n 0 4501n 0.001 4501.5n 0 4502n 0.001 4502.5n 0
-+ 4503n 0.001 7001n 0 7001.5n 0.001 7002n 0 7002.5n 0.001 7003n 0 7003.5n 0.001
-+ 7004n 0 7004.5n 0.001 7005n 0 7005.5n 0.001 7006n 0 7006.5n 0.001 7007n 0
-+ 9000n 0) r=4000n
-Redge   edge  0 1k
 
 .control
 set num_threads=1
