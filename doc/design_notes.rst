@@ -544,8 +544,25 @@ Every clocked bench now bounds its step across each clock edge. The short
 comparator transients take a 2 ns maximum step across the decision. The
 long benches include benches/clockbreak.spice, a bench-only PWL source that
 puts an ngspice breakpoint every 2 ns for 30 ns after each clk rise and
-fall, which costs far fewer points than a global 2 ns bound (about four
-times the points).
+fall and every 5 ns through the regeneration, which costs far fewer points
+than a global 2 ns bound (about four times the points).
+
+Two gaps in that comb stopped offset samples. ngspice drops the first
+breakpoint of each repeat of a PWL source, and the source repeated from the
+clk rise, so from the second slot on the step leaving the rise was 10 ns
+long (tt sample 5 stopped at 9.49 us, with the comparator's en1 at 40.9 V
+in nanprobe). The source now repeats from 4 us, where a throwaway point
+takes the loss. The minimum inverter chains of the bbamp2 and comparator
+clocks switch in tens of picoseconds, 9 to 12.5 ns after the rise starts
+and 13 to 17 ns after the fall starts at tt, ss_cold and ff_hot (a
+single-slot scratch deck of both clock chains), and a 0.12 ns step into
+such an edge sent bbamp2's ps to 16 V (tt sample 5 stopped at 22.0 us).
+Breakpoints every 0.5 ns from 7 to 13 ns after the rise and from 11 to
+17 ns after the fall cover those edges. With a 1 ns comb nanprobe still
+counted 4 evaluations above 5 V over the first 60 us of that sample, and
+with 0.5 ns none. The decoder nodes of bbamp2 and the logic nodes of the
+comparator (clkn, en1, en2, sp1, rp1) also carry wire estimates of 0.5 to
+1 fF, because with device capacitance alone they switched in picoseconds.
 
 3.3 Mismatch of the trim DAC
 ----------------------------
@@ -588,16 +605,12 @@ logic waits 64 slots in silicon and one in the bench's image. After 10
 slots a2 - ref still drifted 2 to 6 mV over the search at ss_cold, and
 after 30 it drifts by less than 1 mV (table of runs below).
 
-The bench includes benches/clockbreak.spice and adds its own breakpoint
-source, Vedge. Vedge puts a breakpoint 2 ns after each clk rise starts and
-one every 0.5 ns from 7 to 13 ns after each rise starts and from 11 to
-17 ns after each fall starts, where the minimum inverter chains of the
-bbamp2 and comparator clocks switch. In short runs through the second slot
-(tt sample 5, ss_cold and ff_hot sample 1) the chain outputs crossed 0.6 V
-8.4 to 11.7 ns after the rise started and 12.8 to 15.3 ns after the fall
-started.
-The 20 ns comb that the search slots had was dropped, because its points lie
-on the 5 ns points of clockbreak.spice.
+The bench bounds its step with benches/clockbreak.spice alone (section
+3.2). The runs in the table below carried the same breakpoints in a
+bench-only source of their own, because the shared source then lacked the
+restored point after the rise and the comb across the clock chains. The
+20 ns comb that the search slots had was dropped, because its points lie on
+the 5 ns points of clockbreak.spice.
 
 A sample takes about 1.5 times the Newton iterations of the 10-slot bench
 (233,353 against 153,463 at ss_cold sample 1, hand runs of 21 December
@@ -648,13 +661,15 @@ table gives the bench's failures.
        tail-enable NOR, at 40.9 V and bbamp2's switch phase ps at -5.2 V
        in that step. Only tt sample 5 was traced, and the other 12 were
        not rerun on that bench
-     - Vedge restores the breakpoint 2 ns after each rise
+     - a bench-only source restored the breakpoint 2 ns after each rise,
+       and clockbreak.spice now repeats from 4 us (section 3.2)
    * - with that breakpoint back, tt sample 5 stopped at 22.0044 us,
        14.4 ns after a clk fall
      - a 0.12 ns step into the edge of bbamp2's clock chain, with ps at
        15.9 V and pdb at -8.7 V in nanprobe. The chain's inner nodes carry
        only device capacitance, and their edges take a few tens of ps
-     - Vedge's 0.5 ns breakpoints across the chain edges. Over the first
+     - 0.5 ns breakpoints across the chain edges, now in
+       clockbreak.spice, and wire estimates on the chain nodes. Over the first
        60 us of tt sample 5 there were no evaluations above 5 V with
        0.2 or 0.5 ns spacing and 4 with 1 ns, against 1,882 up to the
        stop with the rise breakpoint alone
@@ -667,12 +682,10 @@ table gives the bench's failures.
        0.26 V in sample 8 (0.60 V at tt sample 1). Whether the transient
        operating points of the samples that ran start in that state was
        not checked
-     - open. A vcm near 0.25 V at ss_cold was also the false state of the
-       stab1 run in section 5, Bench cost. Nodesets on iref, ib_amp2,
-       ib_cmp, bbamp2's bleed gates and summing nodes let the transient
-       operating point of sample 8 converge in a scratch run (null 27,
-       0.59 mV, threshold added 10). They were not run on the other
-       samples, so the bench does not carry them
+     - gmin 1e-15, as in the bbhp and kick benches, because the bleeds
+       run at a few pA. Dynamic gmin stepping then completes and sample 8
+       starts with vcm at 0.540 V and a2 - ref at 4.6 mV (operating point
+       alone, commit of this change)
 
 The table lists every run of the bench of commit 9fe0c14 (17cff4f changed
 only its comments), made on 21 December 2026 from the deck that ``signoff
