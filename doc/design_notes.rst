@@ -685,7 +685,7 @@ table gives the bench's failures.
      - gmin 1e-15, as in the bbhp and kick benches, because the bleeds
        run at a few pA. Dynamic gmin stepping then completes and sample 8
        starts with vcm at 0.540 V and a2 - ref at 4.6 mV (operating point
-       alone, commit of this change)
+       alone, commit c23b20d)
 
 The table lists every run of the bench of commit 9fe0c14 (17cff4f changed
 only its comments), made on 21 December 2026 from the deck that ``signoff
