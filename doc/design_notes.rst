@@ -686,6 +686,14 @@ table gives the bench's failures.
        run at a few pA. Dynamic gmin stepping then completes and sample 8
        starts with vcm at 0.540 V and a2 - ref at 4.6 mV (operating point
        alone, commit c23b20d)
+   * - ss_cold samples 11 and 12 quit in the trip readout (no decision,
+       and a decision after the next step)
+     - near the trip point the comparator at ss_cold still regenerated
+       when the source stepped, 1.6 us after the clk rise
+     - a decision still open at the step holds the drive until just ahead
+       of the clock fall, where the logic samples dout, and one still open
+       there is taken as the trip point with a zero bracket. The bench
+       prints a line for each such decision
 
 The table lists every run of the bench of commit 9fe0c14 (17cff4f changed
 only its comments), made on 21 December 2026 from the deck that ``signoff
