@@ -8,7 +8,7 @@ RTL      := rtl/trim_search.sv rtl/trim_search_cosim.sv
 COSIM    := build/cosim/trim_search build/cosim/trim_search_nowait
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps cosim wake pytest signoff test clean
+.PHONY: all deps cosim wake longrun pytest signoff test clean
 
 all: cosim
 
@@ -31,6 +31,18 @@ build/cosim/trim_search_nowait: $(RTL)
 # whole receiver at the typical corner
 wake: deps cosim
 	signoff sim signoff/wakerx.toml wake --corner tt
+
+# Three-mark run at each corner in turn, each corner's output in
+# build/longrun/CORNER.log. It takes hours of CPU, so CI leaves it out.
+LONGRUN_CORNERS := tt ss_cold ff_hot
+
+longrun: deps cosim
+	@mkdir -p build/longrun
+	@status=0; for corner in $(LONGRUN_CORNERS); do \
+	    signoff sim verify/wakerx-verify.toml longrun --corner $$corner \
+	        > build/longrun/$$corner.log 2>&1 || status=1; \
+	    cat build/longrun/$$corner.log; \
+	done; exit $$status
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
