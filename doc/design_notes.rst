@@ -709,6 +709,31 @@ The power bench gave 235.2 nW at tt on commit 754ef6f (20 to 120 us, 20
 clock periods, rst_n released and the logic in its settling wait), with the
 replica output stage. The first cut gave 220 nW.
 
+The longrun bench of the design-time configuration (``make longrun``) runs
+the receiver as wake does, but its judged window holds four quiet slots, a
+60 us run of carrier at -40 dBm and four quiet slots after it. The run is
+three marks long, the longest run that the receiver decodes, and a2 has
+decayed furthest under bbamp2's 4 kHz high-pass at its last decision. The
+first decision of the run comes 4.5 us after the leading edge and is not
+judged, as in wake, so the other eleven must fire and none of the eight
+quiet decisions may. The margins are taken against the same trip point as in
+wake, at the last decision of the run (59.5 us into the carrier) and at the
+first quiet decision after it. No row judges them. A run that stops early,
+whose search is not done or ends saturated, or whose window does not hold
+exactly 20 decisions prints no figure and fails.
+
+A scratch copy of the bench with a 10 us run instead of 60 us, at tt on
+commit 889684d, ended its search at null 31 without sat and fired in its
+one judged run decision and in none of its eight quiet ones. It gave
+134.2 mV above rest 9.5 us into the carrier, margins of 125.6 mV (last
+decision of the run) and 15.7 mV (first quiet decision), and took 45
+CPU-minutes with all eight cores of the machine busy.
+
+The 60 us runs at tt, ss_cold and ff_hot (``signoff sim`` on commit
+889684d) had not finished when this section was written, so the case has
+no figures yet. Under carrier they took 2.6 to 2.8 CPU-minutes a
+microsecond on the busy machine.
+
 4.4 Integration and step control of the RF benches
 --------------------------------------------------
 
