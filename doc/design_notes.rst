@@ -841,6 +841,99 @@ end with sat low. Samples not listed were not run on this bench.
      - 0.08
      - 343
 
+The samples in the next table ran later, on the bench with clockbreak.spice
+alone and gmin 1e-15 (commit c23b20d), on that bench with the open-decision
+hold, or on the bench as it stands with the readout comb as well (commit
+096dab1), two or three at a time from the generated deck with the seed set by
+hand. None printed an open decision. On commit c23b20d, ss_cold samples 11
+and 12 quit in the readout, and with the hold alone sample 11 stopped with a
+timestep too small 1.55 us after a readout rise, which led to the readout
+comb. Samples 1 to 7 and 9 at every corner were run only on commit 9fe0c14
+(table above), and samples 9 and 14 to 20 at tt, 14 to 20 at ss_cold and 8
+to 20 at ff_hot were not run at design time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sample
+     - Null code
+     - Residual (mV)
+     - Threshold added
+     - Bench
+   * - tt
+     - 3
+     - 31
+     - 1.46
+     - 10
+     - c23b20d
+   * - tt
+     - 6
+     - 39
+     - 0.43
+     - 10
+     - c23b20d
+   * - tt
+     - 7
+     - 39
+     - 1.13
+     - 10
+     - c23b20d
+   * - tt
+     - 8
+     - 28
+     - 0.44
+     - 10
+     - 096dab1
+   * - ss_cold
+     - 8
+     - 27
+     - 0.30
+     - 10
+     - c23b20d
+   * - ss_cold
+     - 10
+     - 26
+     - 0.91
+     - 10
+     - c23b20d
+   * - ss_cold
+     - 11
+     - 26
+     - 0.49
+     - 10
+     - 096dab1
+   * - ss_cold
+     - 12
+     - 22
+     - 0.83
+     - 10
+     - c23b20d with the open-decision hold
+   * - ss_cold
+     - 13
+     - 36
+     - 0.64
+     - 10
+     - c23b20d
+   * - ff_hot
+     - 5
+     - 21
+     - 0.97
+     - 10
+     - c23b20d
+   * - ff_hot
+     - 6
+     - 46
+     - 0.54
+     - 10
+     - c23b20d
+   * - ff_hot
+     - 7
+     - 44
+     - 1.09
+     - 10
+     - 096dab1
+
 Five tt samples of an earlier version gave a null sigma of about 5.7 codes
 (5 mV), against the 3 mV budget, with the DAC's m= units making that figure
 pessimistic.
