@@ -848,9 +848,9 @@ hold, or on the bench as it stands with the readout comb as well (commit
 hand. None printed an open decision. On commit c23b20d, ss_cold samples 11
 and 12 quit in the readout, and with the hold alone sample 11 stopped with a
 timestep too small 1.55 us after a readout rise, which led to the readout
-comb. Samples 1 to 7 and 9 at every corner were run only on commit 9fe0c14
-(table above), and samples 9 and 14 to 20 at tt, 14 to 20 at ss_cold and 8
-to 20 at ff_hot were not run at design time.
+comb. Samples 1, 2, 4 and 5 at tt, 1 to 7 and 9 at ss_cold and 1 to 4 at
+ff_hot ran only on commit 9fe0c14 (table above), and samples 9 to 20 at tt,
+14 to 20 at ss_cold and 8 to 20 at ff_hot were not run at design time.
 
 .. list-table::
    :header-rows: 1
