@@ -1174,6 +1174,136 @@ t_int from a short comparator transient. Its failures are listed below.
      - bbamp1's bleeds carry less current than its input leakage at 0 C
      - gmin 1e-15 in the decks that hold bbamp1
 
+4.6 Crossings
+-------------
+
+The locked corners pair slow devices with a low, cold supply and fast
+devices with a high, hot one, and each with the passives of the same side.
+The crossings of ``verify/wakerx-verify.toml`` break those pairings: slow
+devices at 1.32 V and fast devices at 1.08 V, each at 0 C and 70 C, and
+slow devices with fast passives (res and cap bcs, 1.08 V, 0 C) or fast
+devices with slow passives (wcs, 1.32 V, 70 C). ``make crossings`` runs each
+block's shortest bench there, outside CI: sign (bias), stab1 (bbamp1),
+stab2 and bbhp (bbamp2), kick (strongarm), trim (trimdac and strongarm),
+mds (detector) and rise (detbias and detector). The table gives the figures
+of the design-time runs of 21 December 2026. sign, stab1 and stab2 ran on
+commit 6f567bf, bbhp at ss_hv_cold and mds and rise on commit 25ab30a,
+which added the clock decoder's wire estimates, and the others as named
+below the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ss_hv_cold
+     - ss_hv_hot
+     - ff_lv_cold
+     - ff_lv_hot
+     - ss_rc_bcs
+     - ff_rc_wcs
+   * - sign.phase_deg (-45 to 45)
+     - -14.8
+     - -18.7
+     - -13.6
+     - -17.6
+     - -13.1
+     - -19.8
+   * - stab1.pm_deg (at least 60)
+     - 95.3
+     - 95.4
+     - 97.2
+     - 102.6
+     - 94.0
+     - 103.7
+   * - stab2.pm_deg (at least 60)
+     - 87.7
+     - 88.0
+     - 88.0
+     - 92.9
+     - 87.5
+     - 91.7
+   * - stab2.pm_ref_deg (at least 60)
+     - 84.5
+     - 84.8
+     - 84.4
+     - 89.9
+     - 84.1
+     - 88.9
+   * - stab2.band_edge_khz (100 to 150)
+     - 131.6
+     - 107.4
+     - 135.4
+     - 98.3 (missed)
+     - 151.3 (missed)
+     - 92.2 (missed)
+   * - bbhp.undershoot_pct (at least 35)
+     - 40.4
+     - 42.8
+     - 46.0
+     - 52.4
+     - 41.8
+     - 49.4
+   * - bbhp.last_decision_mv (at least 9)
+     - 16.2
+     - 16.5
+     - 13.8
+     - 13.3
+     - 15.1
+     - 15.0
+   * - mds.mds_dbm (at most -50)
+     - -53.78
+     - -52.74
+     - -53.39
+     - -51.63
+     - -53.22
+     - -51.70
+   * - rise.t90_us (at most 5, stretch 2)
+     - 1.669
+     - 1.859
+     - 1.545
+     - 1.581
+     - 1.483
+     - 1.764
+   * - rise.fall_us (at most 3)
+     - 1.806
+     - 1.924
+     - 1.645
+     - 1.638
+     - 1.613
+     - 1.826
+   * - rise.gds_ratio (0.8 to 1.25)
+     - 1.090
+     - 1.023
+     - 1.099
+     - 1.105
+     - 1.084
+     - 1.117
+   * - rise.gds_ratio_p (0.8 to 1.25)
+     - 1.047
+     - 0.969
+     - 0.981
+     - 0.965
+     - 1.042
+     - 0.974
+
+Three things were found and one was mended. bbhp stopped at ss_hv_cold with
+a 6e-20 s timestep, because the clock decoder's minimum inverters switched
+in picoseconds (section 2.1), and the decoder's wire estimates mended it
+(the figure above is from the mended block). The first rise run at
+ss_hv_cold ran past the bench's 20-minute limit on the loaded machine, and
+a rerun with twice the limit (``patience`` in the design-time
+configuration) met every row. The band edge of bbamp2 left its window at
+three crossings, 92.2 kHz at fast devices with slow capacitors and 70 C and
+151.3 kHz at slow devices with fast capacitors and 0 C. The edge is gm over
+the load capacitance, the OTA runs in weak inversion on a current fixed
+against the reference, so gm falls as 1/T, and the MIM capacitance moves
+the other part (ss_rc_bcs against ss_cold, which differ only in the
+passives, gives 151.3 against 130.5 kHz). The locked corners pair the two
+effects so that they partly cancel. A bias current that rises with
+temperature would hold the edge, but it was not tried, so the three
+crossings stay on the open list. mds keeps 1.6 dB of margin at its worst
+crossing (ff_lv_hot), and every other figure holds.
+
 5. Bench cost
 =============
 
