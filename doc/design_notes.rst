@@ -1092,11 +1092,15 @@ decision of the run) and 15.7 mV (first quiet decision), and took 45
 CPU-minutes with all eight cores of the machine busy.
 
 The 60 us runs at tt, ss_cold and ff_hot (``signoff sim`` on commit
-889684d, one thread each) had not finished when this section was written,
-so the case has no figures yet. After 121 to 123 CPU-minutes they had
-reached 437.4 us (tt), 438.7 us (ss_cold) and 441.0 us (ff_hot) of 477 us,
-42 to 46 us into the carrier. Under carrier they took 1.9 to 2.8
-CPU-minutes a microsecond, depending on the load of the machine.
+889684d, one thread each) were stopped before they finished, so the case
+has no figures yet and stays on the open list. After 121 to 123
+CPU-minutes they had reached 437.4 us (tt), 438.7 us (ss_cold) and
+441.0 us (ff_hot) of 477 us, 42 to 46 us into the carrier. Under carrier
+they took 1.9 to 2.8 CPU-minutes a microsecond, depending on the load of
+the machine, so a whole run costs about 165 to 190 CPU-minutes a corner.
+Holding the code at the null found by the search would drop the
+co-simulated logic and let the carrier run at the default trtol, about
+0.6 times the points, but that version was not built.
 
 4.4 Integration and step control of the RF benches
 --------------------------------------------------
