@@ -317,8 +317,8 @@ and caught the comparator kick, so they were too high.
 
 The last decision of a three-mark run is above the 9 mV threshold at every
 corner on bbamp2 alone. The figure is about 2 mV low, because the first
-pulse's undershoot has not decayed by then. The whole-receiver case is not
-built.
+pulse's undershoot has not decayed by then. The whole-receiver case is the
+longrun bench of section 4.3, which has no figures yet.
 
 2.3 High-pass corners of the bleeds
 -----------------------------------

@@ -117,8 +117,9 @@ covers it. Figures come from the runs named in the design notes.
        The high-pass corner is 4 kHz (40 us), which keeps the last decision
        of a 60 us run above threshold at the smallest mark and still gives
        more than 35 % undershoot after a single mark.
-     - ``bbhp`` prints a2 at the last decision of a 60 us run. A whole-
-       receiver case with a 60 us mark is not built (pending).
+     - ``bbhp`` prints a2 at the last decision of a 60 us run (row
+       ``hp_longrun``). The whole-receiver case is ``make longrun``, whose
+       runs have not finished yet (open list).
 
 2. Review of the first cut
 ==========================
