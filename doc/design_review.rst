@@ -360,24 +360,22 @@ numpy models and no SPICE. The table gives each finding and what was done.
 5. Status
 =========
 
-The runs named above are in the tree, and their figures from the
-design-time runs of 21 December 2026 are in the design notes and the README.
-R1 holds in ``wake`` at tt and ss_cold (margins of 85 and 100 mV at the last
-mark decision and 46 and 50 mV at the first quiet one). The ff_hot wake run
-stopped in the settling wait (F2), so R1, R6 and R9 are not yet shown there.
-R2 holds in ``bbhp`` at every corner (40 to 52 %). R3 holds in ``sign``
-(-15 to -17 degrees at every corner) and in ``trim`` (trip(63) above
-trip(0) at every corner). R4 and R5 hold in ``rise`` at every corner. R7
-holds in ``trim`` (largest step 0.1 to 0.6 % above the mean), but the
-crossings of R7 have not been run. R8 and R9 hold in the Icarus bench, and
-R9's whole-receiver checks hold in ``wake`` at tt and ss_cold (done before
-the judged window, 12 decisions in it).
+The runs named above are in the tree. Their figures come from the
+clean-clone CI run named in the README and from the design-time runs of
+21 December 2026 given in the design notes. R1 holds in ``wake`` at every
+corner, with rows on both margins. R2 holds in ``bbhp`` at every corner.
+R3 holds in ``sign`` and in ``trim`` (trip(63) above trip(0)) at every
+corner. R4 and R5 hold in ``rise`` at every corner. R7 holds in ``trim``
+at every corner, and the crossings are recorded in design notes section
+4.6. R8 and R9 hold in the Icarus bench and in ``offset`` (the threshold
+code added to the null in every sample), and R9's whole-receiver checks
+hold in ``wake`` (done before the judged window, 12 decisions in it).
 
-F1, F3 to F6, F9 and F10 are repaired and covered as listed. F2 is repaired
-for ``trim`` (2 ns maximum step and breakpoints at the clk rise) and for
-``wake`` at tt and ss_cold, and the wider step windows at ff_hot are first
-shown in CI. F7 is open and listed. F8 is kept by choice. Q1 to Q7 are
-covered as listed. C1 (start-up after a supply ramp) is judged by
-``ramp``, and C2 (a run of three marks) holds on bbamp2 alone at every
-corner (13 to 17 mV against 9 mV) while the whole-receiver case is not
-built.
+F1 to F6, F9 and F10 are repaired and covered as listed. F7 is not
+repaired: three ways of finishing the winner to vss failed and are recorded
+in design notes section 3.1, and the finding is on the open list. F8 is
+kept by choice. Q1 to Q7 and P1 to P5 are covered as listed, except P4,
+which waits for the model. C1 (start-up after a supply ramp) is judged by
+``ramp``. C2 (a run of three marks) holds on bbamp2 alone at every corner
+(row ``hp_longrun``), and the whole-receiver case is built as ``make
+longrun`` but its runs have not finished, so it is on the open list.
