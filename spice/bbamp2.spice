@@ -113,16 +113,6 @@ XMc3p  pdb pd  vdd vdd sg13_lv_pmos w=0.15u l=0.13u    ; minimum logic
 XMc3n  pdb pd  vss vss sg13_lv_nmos w=0.15u l=0.13u    ; minimum logic
 
 Cw_ck  ck  vss 1f                                      ; wire estimate
-Cw_ckb ckb vss 1f                                      ; wire estimate
-Cw_t1  t1  vss 1f                                      ; wire estimate
-Cw_t2  t2  vss 1f                                      ; wire estimate
-Cw_t3  t3  vss 1f                                      ; wire estimate
-Cw_t4  t4  vss 1f                                      ; wire estimate
-Cw_t5  t5  vss 1f                                      ; wire estimate
-Cw_ps  ps  vss 1f                                      ; wire estimate
-Cw_psb psb vss 1f                                      ; wire estimate
-Cw_pd  pd  vss 1f                                      ; wire estimate
-Cw_pdb pdb vss 1f                                      ; wire estimate
 .ends bbamp2_clock
 
 * ---------------------------------------------------------------- OTA

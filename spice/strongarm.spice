@@ -95,13 +95,8 @@ Cw_on   on    vss 1f
 Cw_op   op    vss 1f
 Cw_set  set   vss 1f
 Cw_rst  reset vss 1f
-Cw_clkn clkn  vss 1f
 Cw_clki clki  vss 2f
 Cw_en   en    vss 1f
-Cw_en1  en1   vss 0.5f
-Cw_en2  en2   vss 0.5f
 Cw_dout dout  vss 2f
-Cw_sp1  sp1   vss 0.5f
-Cw_rp1  rp1   vss 0.5f
 
 .ends strongarm
