@@ -276,8 +276,10 @@ about 3.5 us and passed.
        inverters at -6 to +7 V in Newton (10917 evaluations above 5 V,
        428 above 50 V), because those nodes carried only device
        capacitance and switch in picoseconds
-     - a 1 fF wire estimate on every decoder node (475 evaluations above
-       5 V, none above 50 V, and the run goes through)
+     - a 1 fF wire estimate on every decoder node made the run go through
+       (475 evaluations above 5 V, none above 50 V), but it slowed the wake
+       bench about 1.8 times and was taken out (section 3.2). Open, on the
+       list of crossings
 
 2.2 Switched-capacitor undershoot
 ---------------------------------
@@ -560,9 +562,17 @@ such an edge sent bbamp2's ps to 16 V (tt sample 5 stopped at 22.0 us).
 Breakpoints every 0.5 ns from 7 to 13 ns after the rise and from 11 to
 17 ns after the fall cover those edges. With a 1 ns comb nanprobe still
 counted 4 evaluations above 5 V over the first 60 us of that sample, and
-with 0.5 ns none. The decoder nodes of bbamp2 and the logic nodes of the
-comparator (clkn, en1, en2, sp1, rp1) also carry wire estimates of 0.5 to
-1 fF, because with device capacitance alone they switched in picoseconds.
+with 0.5 ns none.
+
+Wire estimates of 0.5 to 1 fF on the decoder nodes of bbamp2 and on the
+comparator's logic nodes (clkn, en1, en2, sp1, rp1) were tried as well and
+taken out again. In the clean-clone CI run of commit c88ef78 the wake runs
+then ran past their 75-minute limit at every corner (about 1.8 times the
+CPU of the run without them, because the truncation-error control now
+resolves every decoder edge), and trim at ss_cold stopped at code 3 with a
+2.5e-21 s timestep, where nanprobe showed the SR latch's minimum devices
+(dout and doutb) first. The blocks carry the wire estimates of commit
+a0e390c.
 
 3.3 Mismatch of the trim DAC
 ----------------------------
@@ -669,7 +679,7 @@ table gives the bench's failures.
        15.9 V and pdb at -8.7 V in nanprobe. The chain's inner nodes carry
        only device capacitance, and their edges take a few tens of ps
      - 0.5 ns breakpoints across the chain edges, now in
-       clockbreak.spice, and wire estimates on the chain nodes. Over the first
+       clockbreak.spice. Over the first
        60 us of tt sample 5 there were no evaluations above 5 V with
        0.2 or 0.5 ns spacing and 4 with 1 ns, against 1,882 up to the
        stop with the rise breakpoint alone
@@ -1190,10 +1200,12 @@ devices with slow passives (wcs, 1.32 V, 70 C). ``make crossings`` runs each
 block's shortest bench there, outside CI: sign (bias), stab1 (bbamp1),
 stab2 and bbhp (bbamp2), kick (strongarm), trim (trimdac and strongarm),
 mds (detector) and rise (detbias and detector). The table gives the figures
-of the design-time runs of 21 December 2026. sign, stab1 and stab2 ran on
-commit 6f567bf, bbhp at ss_hv_cold and mds and rise on commit 25ab30a,
-which added the clock decoder's wire estimates, and the others as named
-below the table.
+of the design-time runs of 21 December 2026. sign, stab1, stab2 and bbhp ran
+on commit 6f567bf, whose blocks are those of the design, except bbhp at
+ss_hv_cold, which ran on commit 25ab30a with the decoder's wire estimates.
+mds and rise ran on commit 25ab30a, whose estimates do not touch them. kick
+and trim were not run at the crossings, so the comparator and the DAC have
+no crossing figures.
 
 .. list-table::
    :header-rows: 1
@@ -1290,10 +1302,11 @@ below the table.
      - 1.042
      - 0.974
 
-Three things were found and one was mended. bbhp stopped at ss_hv_cold with
-a 6e-20 s timestep, because the clock decoder's minimum inverters switched
-in picoseconds (section 2.1), and the decoder's wire estimates mended it
-(the figure above is from the mended block). The first rise run at
+Three things were found. bbhp stopped at ss_hv_cold with a 6e-20 s
+timestep, because the clock decoder's minimum inverters switched in
+picoseconds (section 2.1). Wire estimates on the decoder made it run through
+(the figure above is from that version), but they were taken out again
+because of their cost, so the stop is open. The first rise run at
 ss_hv_cold ran past the bench's 20-minute limit on the loaded machine, and
 a rerun with twice the limit (``patience`` in the design-time
 configuration) met every row. The band edge of bbamp2 left its window at
