@@ -26,8 +26,8 @@ EDGE_STEP_NS = 2
 REGEN_END_NS = 1300         # end of the regeneration span after the rise
 REGEN_STEP_NS = 5
 
-# The minimum inverter chains of the bbamp2 and comparator clocks switch 9 to
-# 12.5 ns after the rise starts and 13 to 17 ns after the fall starts, with
+# The minimum inverter chains of the bbamp2 and comparator clocks switch 8 to
+# 12 ns after the rise starts and 13 to 16 ns after the fall starts, with
 # edges of tens of picoseconds, at every corner.
 CHAIN_RISE_NS = (7, 13)
 CHAIN_FALL_NS = (11, 17)

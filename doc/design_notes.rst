@@ -555,9 +555,9 @@ clk rise, so from the second slot on the step leaving the rise was 10 ns
 long (tt sample 5 stopped at 9.49 us, with the comparator's en1 at 40.9 V
 in nanprobe). The source now repeats from 4 us, where a throwaway point
 takes the loss. The minimum inverter chains of the bbamp2 and comparator
-clocks switch in tens of picoseconds, 9 to 12.5 ns after the rise starts
-and 13 to 17 ns after the fall starts at tt, ss_cold and ff_hot (a
-single-slot scratch deck of both clock chains), and a 0.12 ns step into
+clocks switch in tens of picoseconds, 8.4 to 11.7 ns after the rise starts
+and 12.8 to 15.3 ns after the fall starts at tt, ss_cold and ff_hot (offset
+runs through the second slot), and a 0.12 ns step into
 such an edge sent bbamp2's ps to 16 V (tt sample 5 stopped at 22.0 us).
 Breakpoints every 0.5 ns from 7 to 13 ns after the rise and from 11 to
 17 ns after the fall cover those edges. With a 1 ns comb nanprobe still
