@@ -944,6 +944,27 @@ ff_hot ran only on commit 9fe0c14 (table above), and samples 9 to 20 at tt,
      - 10
      - 096dab1
 
+The clean-clone CI run of commit c88ef78, which carried the wire estimates
+of section 3.2 and was stopped after 76 minutes, finished 18 samples (tt 1
+to 6, 8 to 17 and 20, and ss_cold 1). Every one met the limit, with nulls
+of 23 to 41 and residuals of 0.37 to 1.46 mV (tt sample 3), at 480 to 960
+CPU-seconds a sample on the loaded machine. tt sample 7 stopped with a
+1.25e-19 s timestep at 270.16 us, 0.67 us after a clk rise of the second
+search, inside the 5 ns comb. tt samples 18 and 19 were suspended for
+several minutes while the run went on, passed the bench's 20-minute limit,
+and say nothing about the bench.
+
+Three attempts at the row are recorded above: 10 settling slots (the CI run
+of commit 1bd9d78, 13 of 60 samples stopped and ss_cold left up to
+2.12 mV), 30 slots with the 0.5 ns comb (commit 9fe0c14, sample 8 at
+ss_cold without an operating point and samples 11 and 12 quitting in the
+readout on commit c23b20d), and gmin 1e-15 with the open-decision hold and
+the readout comb (commit 096dab1, tt sample 7 stopping in the second
+search). The row stays on the open list with its best figure. A decision
+that regenerates for more than a microsecond near the trip point is what
+stops the runs, in the readout and the searches alike, so a step bound that
+follows the tail enable instead of a fixed comb is the next thing to try.
+
 Five tt samples of an earlier version gave a null sigma of about 5.7 codes
 (5 mV), against the 3 mV budget, with the DAC's m= units making that figure
 pessimistic.
