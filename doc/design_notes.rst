@@ -1408,3 +1408,14 @@ source and its operating point fell into the false state with vcm near
 0.25 V. Commit a0e390c moves the replica output to its own node and gives
 the operating point a starting guess, and the fault then fails stab1 at
 51.8, 52.7 and 50.4 degrees.
+
+A second clean-clone run of ``bash .ci/run``, on commit c88ef78, was
+stopped after 76 minutes with its verdict still open. With the wire
+estimates of section 3.2 in bbamp2 and the comparator, the wake runs ran
+past their 75-minute limit at every corner, trim at ss_cold stopped at code
+3, and the offset bench of 30 settling slots took 480 to 960 CPU-seconds a
+sample on the loaded machine, about 8 hours of CPU for its 60 samples if it
+had run to the end. The whole run would have needed far more than 75 minutes
+on 8 cores. The estimates are out again, but the offset bench's cost stands,
+so the next CI run needs a cheaper offset bench (fewer settling slots once a
+start-up reset of bbamp2's feedback capacitor allows it) to finish in time.
