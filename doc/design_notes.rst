@@ -1414,7 +1414,7 @@ stopped after 76 minutes with its verdict still open. With the wire
 estimates of section 3.2 in bbamp2 and the comparator, the wake runs ran
 past their 75-minute limit at every corner, trim at ss_cold stopped at code
 3, and the offset bench of 30 settling slots took 480 to 960 CPU-seconds a
-sample on the loaded machine, about 8 hours of CPU for its 60 samples if it
+sample on the loaded machine, about 9 hours of CPU for its 60 samples if it
 had run to the end. The whole run would have needed far more than 75 minutes
 on 8 cores. The estimates are out again, but the offset bench's cost stands,
 so the next CI run needs a cheaper offset bench (fewer settling slots once a

@@ -40,9 +40,15 @@ the specification sets on the extracted detector (rise, mds) are judged on
 the schematic here. They come from design-time ``signoff sim`` runs of
 21 December 2026, one bench at one corner, on the circuits of the commit
 named in each row, or from the clean-clone run of `bash .ci/run` on commit
-1bd9d78 (50 minutes on 8 cores), which gave the same figures for every
-other row. The landing's own CI run judges every row again. Rows not met are on the open list in signoff/pending with their
-reasons. The table gives the locked rows.
+1bd9d78 (50 minutes on 8 cores). The blocks are those of commit a0e390c,
+whose clean-clone CI run ended SIGNOFF OPEN. Since then the wake, ramp,
+power and offset benches have gained breakpoints (design notes section 3.2)
+and the offset bench 30 settling slots, and a later clean-clone run (commit
+c88ef78, with wire estimates that were then taken out again) was stopped
+after 76 minutes without a verdict, so the wake, ramp and power figures
+below come from the benches before that change. The landing's own CI run
+judges every row again. Rows not met are on the open list in
+signoff/pending with their reasons. The table gives the locked rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
@@ -53,7 +59,7 @@ reasons. The table gives the locked rows.
 | power.analog_nw | at most 300 nW at tt | 235.2 | | | power, 754ef6f | met |
 | trim.step_mv | at most 1.0 mV | 0.964 | 0.843 | 0.926 | trim, a258c61 | met |
 | trim.range_mv | at least 24 mV | 30.1 | 26.3 | 29.0 | trim, a258c61 | met |
-| offset.residual_mv, 20 samples a corner | at most 1.5 mV | 1.42 (18 of 20 ran) | 2.12 (11 of 20 ran, 3 over) | 1.21 (18 of 20 ran) | offset, CI run of 1bd9d78 | open: samples stop at decisions, and at ss_cold a2 - ref still drifts after 10 settling slots |
+| offset.residual_mv, 20 samples a corner | at most 1.5 mV | at most 1.46 (18 of 20 ran) | at most 1.13 (13 of 20 ran) | at most 1.09 (7 of 20 ran) | offset, design-time samples of 9fe0c14, c23b20d and 096dab1, and CI run of c88ef78 | open: three attempts recorded, none has run all 60 samples through |
 | stab1.pm_deg | at least 60 deg | 96.1 | 98.3 | 99.9 | stab1, a0e390c | met |
 | stab2.pm_deg | at least 60 deg | 87.7 | 87.8 | 92.1 | stab2, 7f82428 | met |
 | model.rise_error_pct | at most 15 % | | | | | open: the model is not built |
@@ -72,6 +78,7 @@ them from the same kind of runs.
 | rise.fall_us (review Q5) | at most 3 us | 1.757 | 1.813 | 1.627 | rise, 754ef6f | met |
 | bbhp.undershoot_pct (R2) | at least 35 % | 43.4 | 40.3 | 52.0 | bbhp, 7f82428 | met |
 | bbhp.last_decision_mv (three marks) | at least 9 mV | 15.3 | 16.7 | 13.3 | bbhp, 7f82428 | met |
+| longrun (three marks, whole receiver) | every run decision fires, no quiet one | | | | make longrun | open: the runs were stopped before they finished |
 | kick.sys_offset_mv (F1) | at most 4 mV | 1.74 | 3.30 | 0.82 | kick, a258c61 | met |
 | stab2.pm_ref_deg (replica loop) | at least 60 deg | 84.3 | 84.6 | 88.9 | stab2, 7f82428 | met |
 | stab2.band_edge_khz | 100 to 150 kHz | 125.8 | 130.5 | 104.0 | stab2, 7f82428 | met |
