@@ -162,8 +162,9 @@ table gives each finding with its fix and the test or run that covers it.
        for 30 ns after each edge (benches/clockbreak.spice) in the long
        benches, a 2 ns maximum step in the short comparator transients.
        Design notes section 3.2 gives the cause.
-     - ``trim`` at tt, ``offset`` at every sample, ``ramp`` and ``wake``
-       at every corner run through in CI.
+     - ``trim``, ``ramp`` and ``wake`` at every corner run through in the
+       CI run of a0e390c. ``offset`` samples still stop now and then at a
+       long regeneration (design notes section 3.5, open list).
    * - F3
      - wake costs 86 CPU-minutes a corner at tt and over an hour at the
        other corners.
@@ -371,7 +372,8 @@ at every corner, and the crossings are recorded in design notes section
 code added to the null in every sample), and R9's whole-receiver checks
 hold in ``wake`` (done before the judged window, 12 decisions in it).
 
-F1 to F6, F9 and F10 are repaired and covered as listed. F7 is not
+F1, F3 to F6, F9 and F10 are repaired and covered as listed. F2 is
+repaired for every bench but offset, whose samples still stop now and then. F7 is not
 repaired: three ways of finishing the winner to vss failed and are recorded
 in design notes section 3.1, and the finding is on the open list. F8 is
 kept by choice. Q1 to Q7 and P1 to P5 are covered as listed, except P4,

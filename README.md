@@ -93,6 +93,10 @@ placed a breakpoint every 5 ns through the regeneration as well, which
 every clocked whole-receiver bench now does. In the CI run the offset search ended with its null at
 codes 19 to 52 in every sample that ran, at least 8 codes from either end.
 
+The blocks' shortest benches at the crossings of supply, temperature,
+devices and passives are in design notes section 4.6, and bbamp2's band
+edge leaves its window at three of them (open list).
+
 ## 3. Use
 
 The project needs these tools on the machine: ngspice 45 with the XSPICE
