@@ -572,7 +572,10 @@ CPU of the run without them, because the truncation-error control now
 resolves every decoder edge), and trim at ss_cold stopped at code 3 with a
 2.5e-21 s timestep, where nanprobe showed the SR latch's minimum devices
 (dout and doutb) first. The blocks carry the wire estimates of commit
-a0e390c.
+a0e390c again. With them, on commit ee54776, trim met every row at every corner
+with the figures of its earlier runs (step 0.964, 0.843 and 0.926 mV, range
+30.1, 26.3 and 29.0 mV at tt, ss_cold and ff_hot), and offset samples 3 at
+tt and 11 at ss_cold left 1.35 and 0.48 mV.
 
 3.3 Mismatch of the trim DAC
 ----------------------------
