@@ -575,7 +575,7 @@ resolves every decoder edge), and trim at ss_cold stopped at code 3 with a
 a0e390c again. With them, on commit ee54776, trim met every row at every corner
 with the figures of its earlier runs (step 0.964, 0.843 and 0.926 mV, range
 30.1, 26.3 and 29.0 mV at tt, ss_cold and ff_hot), and offset samples 3 at
-tt and 11 at ss_cold left 1.35 and 0.48 mV.
+tt, 11 and 12 at ss_cold and 7 at tt left 1.35, 0.48, 0.81 and 1.15 mV, and none stopped.
 
 3.3 Mismatch of the trim DAC
 ----------------------------
