@@ -278,7 +278,7 @@ about 3.5 us and passed.
        capacitance and switch in picoseconds
      - a 1 fF wire estimate on every decoder node made the run go through
        (475 evaluations above 5 V, none above 50 V), but it slowed the wake
-       bench about 1.8 times and was taken out (section 3.2). Open, on the
+       bench to beyond its 75-minute limit and was taken out (section 3.2). Open, on the
        list of crossings
 
 2.2 Switched-capacitor undershoot
@@ -567,9 +567,9 @@ with 0.5 ns none.
 Wire estimates of 0.5 to 1 fF on the decoder nodes of bbamp2 and on the
 comparator's logic nodes (clkn, en1, en2, sp1, rp1) were tried as well and
 taken out again. In the clean-clone CI run of commit c88ef78 the wake runs
-then ran past their 75-minute limit at every corner (about 1.8 times the
-CPU of the run without them, because the truncation-error control now
-resolves every decoder edge), and trim at ss_cold stopped at code 3 with a
+then ran past their 75-minute limit at every corner, against 39 to 42
+minutes in the CI run of 1bd9d78, probably because the truncation-error
+control then resolves every decoder edge, and trim at ss_cold stopped at code 3 with a
 2.5e-21 s timestep, where nanprobe showed the SR latch's minimum devices
 (dout and doutb) first. The blocks carry the wire estimates of commit
 a0e390c again. With them, on commit ee54776, trim met every row at every corner
