@@ -560,7 +560,13 @@ and 12.8 to 15.3 ns after the fall starts at tt, ss_cold and ff_hot (offset
 runs through the second slot), and a 0.12 ns step into
 such an edge sent bbamp2's ps to 16 V (tt sample 5 stopped at 22.0 us).
 Breakpoints every 0.5 ns from 7 to 13 ns after the rise and from 11 to
-17 ns after the fall cover those edges. With a 1 ns comb nanprobe still
+17 ns after the fall cover those edges. Both changes were made to the
+shared source and taken back: with them, wake at tt on the blocks of
+a0e390c stopped with a 2.5e-20 s timestep at 375.22 us, 0.73 us after a clk
+rise, inside the 5 ns comb (commit b3de935). benches/clockbreak.spice and
+the benches that include it are therefore those of commit a0e390c, whose
+CI run they passed, and the offset bench with the changes of section 3.5
+stays in the history as an attempt. With a 1 ns comb nanprobe still
 counted 4 evaluations above 5 V over the first 60 us of that sample, and
 with 0.5 ns none.
 
@@ -608,6 +614,10 @@ carries are measured directly.
 
 3.5 Offset bench
 ----------------
+
+The bench in the tree is that of commit a0e390c, with 10 settling slots,
+because the later versions below were not run through a whole CI run. The
+rest of this section describes the later bench and its runs.
 
 The offset bench runs bbamp2 with its replica, strongarm, trimdac and the
 start-up logic through d_cosim for one mismatch sample: 30 settling slots,
