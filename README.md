@@ -40,14 +40,13 @@ the specification sets on the extracted detector (rise, mds) are judged on
 the schematic here. They come from design-time ``signoff sim`` runs of
 21 December 2026, one bench at one corner, on the circuits of the commit
 named in each row, or from the clean-clone run of `bash .ci/run` on commit
-1bd9d78 (50 minutes on 8 cores). The blocks are those of commit a0e390c,
-whose clean-clone CI run ended SIGNOFF OPEN. Since then the wake, ramp,
-power and offset benches have gained breakpoints (design notes section 3.2)
-and the offset bench 30 settling slots, and a later clean-clone run (commit
-c88ef78, with wire estimates that were then taken out again) was stopped
-after 76 minutes without a verdict, so the wake, ramp and power figures
-below come from the benches before that change. The landing's own CI run
-judges every row again. Rows not met are on the open list in
+1bd9d78 (50 minutes on 8 cores). The blocks and the benches of the
+locked rows are those of commit a0e390c, whose clean-clone CI run ended
+SIGNOFF OPEN. A later clean-clone run (commit c88ef78, with wire estimates,
+shared breakpoints and an offset bench that were then taken back) was
+stopped after 76 minutes without a verdict, and design notes sections 3.2,
+3.5 and 5 record what it showed. The landing's own CI run judges every row
+again. Rows not met are on the open list in
 signoff/pending with their reasons. The table gives the locked rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
@@ -59,7 +58,7 @@ signoff/pending with their reasons. The table gives the locked rows.
 | power.analog_nw | at most 300 nW at tt | 235.2 | | | power, 754ef6f | met |
 | trim.step_mv | at most 1.0 mV | 0.964 | 0.843 | 0.926 | trim, a258c61 | met |
 | trim.range_mv | at least 24 mV | 30.1 | 26.3 | 29.0 | trim, a258c61 | met |
-| offset.residual_mv, 20 samples a corner | at most 1.5 mV | at most 1.46 (18 of 20 ran) | at most 1.13 (13 of 20 ran) | at most 1.09 (7 of 20 ran) | offset, design-time samples of 9fe0c14, c23b20d and 096dab1, and CI run of c88ef78 | open: three attempts recorded, none has run all 60 samples through |
+| offset.residual_mv, 20 samples a corner | at most 1.5 mV | 1.42 (18 of 20 ran) | 2.12 (11 of 20 ran, 3 over) | 1.21 (18 of 20 ran) | offset, CI run of 1bd9d78 (the bench in the tree) | open: samples stop at long regenerations, and at ss_cold a2 - ref still drifts after 10 settling slots; the later benches of design notes section 3.5 met 1.5 mV in every sample that finished (at most 1.46 mV) but were not run through CI |
 | stab1.pm_deg | at least 60 deg | 96.1 | 98.3 | 99.9 | stab1, a0e390c | met |
 | stab2.pm_deg | at least 60 deg | 87.7 | 87.8 | 92.1 | stab2, 7f82428 | met |
 | model.rise_error_pct | at most 15 % | | | | | open: the model is not built |
