@@ -1429,6 +1429,8 @@ past their 75-minute limit at every corner, trim at ss_cold stopped at code
 3, and the offset bench of 30 settling slots took 480 to 960 CPU-seconds a
 sample on the loaded machine, about 9 hours of CPU for its 60 samples if it
 had run to the end. The whole run would have needed far more than 75 minutes
-on 8 cores. The estimates are out again, but the offset bench's cost stands,
-so the next CI run needs a cheaper offset bench (fewer settling slots once a
-start-up reset of bbamp2's feedback capacitor allows it) to finish in time.
+on 8 cores. The estimates, the shared breakpoints and the 30-slot offset
+bench were taken back, so the tree runs the benches of commit a0e390c. An
+offset bench that settles at ss_cold needs a cheaper settling wait (fewer
+slots once a start-up reset of bbamp2's feedback capacitor allows it) to fit
+a CI run of 75 minutes.
