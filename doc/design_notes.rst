@@ -553,8 +553,8 @@ Two gaps in that comb stopped offset samples. ngspice drops the first
 breakpoint of each repeat of a PWL source, and the source repeated from the
 clk rise, so from the second slot on the step leaving the rise was 10 ns
 long (tt sample 5 stopped at 9.49 us, with the comparator's en1 at 40.9 V
-in nanprobe). The source now repeats from 4 us, where a throwaway point
-takes the loss. The minimum inverter chains of the bbamp2 and comparator
+in nanprobe). Repeating the source from 4 us, where a throwaway point
+takes the loss, restores it. The minimum inverter chains of the bbamp2 and comparator
 clocks switch in tens of picoseconds, 8.4 to 11.7 ns after the rise starts
 and 12.8 to 15.3 ns after the fall starts at tt, ss_cold and ff_hot (offset
 runs through the second slot), and a 0.12 ns step into
@@ -628,8 +628,9 @@ logic waits 64 slots in silicon and one in the bench's image. After 10
 slots a2 - ref still drifted 2 to 6 mV over the search at ss_cold, and
 after 30 it drifts by less than 1 mV (table of runs below).
 
-The bench bounds its step with benches/clockbreak.spice alone (section
-3.2). The runs in the table below carried the same breakpoints in a
+The later bench bounded its step with a version of
+benches/clockbreak.spice that restored the lost point and added the chain
+comb (section 3.2), and it was taken back with that version. The runs in the table below carried the same breakpoints in a
 bench-only source of their own, because the shared source then lacked the
 restored point after the rise and the comb across the clock chains. The
 20 ns comb that the search slots had was dropped, because its points lie on
@@ -685,14 +686,16 @@ table gives the bench's failures.
        in that step. Only tt sample 5 was traced, and the other 12 were
        not rerun on that bench
      - a bench-only source restored the breakpoint 2 ns after each rise,
-       and clockbreak.spice now repeats from 4 us (section 3.2)
+       and a version of clockbreak.spice that repeated from 4 us was
+       tried and taken back (section 3.2)
    * - with that breakpoint back, tt sample 5 stopped at 22.0044 us,
        14.4 ns after a clk fall
      - a 0.12 ns step into the edge of bbamp2's clock chain, with ps at
        15.9 V and pdb at -8.7 V in nanprobe. The chain's inner nodes carry
        only device capacitance, and their edges take a few tens of ps
-     - 0.5 ns breakpoints across the chain edges, now in
-       clockbreak.spice. Over the first
+     - 0.5 ns breakpoints across the chain edges, in the bench's own
+       source and then in the version of clockbreak.spice that was taken
+       back. Over the first
        60 us of tt sample 5 there were no evaluations above 5 V with
        0.2 or 0.5 ns spacing and 4 with 1 ns, against 1,882 up to the
        stop with the rise breakpoint alone
@@ -866,7 +869,7 @@ end with sat low. Samples not listed were not run on this bench.
 
 The samples in the next table ran later, on the bench with clockbreak.spice
 alone and gmin 1e-15 (commit c23b20d), on that bench with the open-decision
-hold, or on the bench as it stands with the readout comb as well (commit
+hold, or on that bench with the readout comb as well (commit
 096dab1), two or three at a time from the generated deck with the seed set by
 hand. None printed an open decision. On commit c23b20d, ss_cold samples 11
 and 12 quit in the readout, and with the hold alone sample 11 stopped with a

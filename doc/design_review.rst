@@ -249,7 +249,9 @@ or in the work that followed, and the last column names what shows it.
      - high
      - The table is itemised at about 400 CPU-minutes, 50 to 60 minutes
        on 8 cores. The threshold case runs inside each offset sample.
-     - The cost table of the final CI run in the design notes, section 5.
+     - The cost table of the CI run of 1bd9d78 in the design notes, section
+       5. The later CI run of c88ef78 was stopped after 76 minutes and
+       has no cost table.
        The detector's own configuration waits for its layout, so its cost
        is not measured yet.
    * - P2
@@ -369,7 +371,7 @@ R3 holds in ``sign`` and in ``trim`` (trip(63) above trip(0)) at every
 corner. R4 and R5 hold in ``rise`` at every corner. R7 holds in ``trim``
 at every corner, and the crossings are recorded in design notes section
 4.6. R8 and R9 hold in the Icarus bench and in ``offset`` (the threshold
-code added to the null in every sample), and R9's whole-receiver checks
+code added to the null in every sample that ran), and R9's whole-receiver checks
 hold in ``wake`` (done before the judged window, 12 decisions in it).
 
 F1, F3 to F6, F9 and F10 are repaired and covered as listed. F2 is
