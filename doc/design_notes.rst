@@ -1241,8 +1241,8 @@ of the design-time runs of 21 December 2026. sign, stab1, stab2 and bbhp ran
 on commit 6f567bf, whose blocks are those of the design, except bbhp at
 ss_hv_cold, which ran on commit 25ab30a with the decoder's wire estimates.
 mds and rise ran on commit 25ab30a, whose estimates do not touch them. kick
-and trim were not run at the crossings, so the comparator and the DAC have
-no crossing figures.
+and trim ran later, on commit a67ffe7 (blocks of a0e390c), in ``signoff
+sim`` runs of the same configuration on 21 December 2026.
 
 .. list-table::
    :header-rows: 1
@@ -1338,6 +1338,34 @@ no crossing figures.
      - 0.965
      - 1.042
      - 0.974
+   * - kick.sys_offset_mv (at most 4)
+     - 3.57
+     - 2.24
+     - 0.55
+     - 0.63
+     - no figure
+     - 0.44
+   * - trim.step_mv (at most 1.0)
+     - 0.912
+     - stopped
+     - 0.973
+     - 0.986
+     - 1.024 (missed)
+     - 0.772
+   * - trim.range_mv (at least 24)
+     - 28.5
+     - stopped
+     - 30.3
+     - 30.9
+     - 31.8
+     - 23.997 (missed)
+   * - trim.dnl_pct (at most 5)
+     - 0.52
+     - stopped
+     - 1.00
+     - -0.11
+     - 1.03
+     - 0.79
 
 Three things were found. bbhp stopped at ss_hv_cold with a 6e-20 s
 timestep, because the clock decoder's minimum inverters switched in
@@ -1356,7 +1384,70 @@ passives, gives 151.3 against 130.5 kHz). The locked corners pair the two
 effects so that they partly cancel. A bias current that rises with
 temperature would hold the edge, but it was not tried, so the three
 crossings stay on the open list. mds keeps 1.6 dB of margin at its worst
-crossing (ff_lv_hot), and every other figure holds.
+crossing (ff_lv_hot).
+
+The comparator and the DAC added four more. kick at ss_rc_bcs printed no
+figure: a2 - ref moved from 2.77 to 3.62 mV over the five rest slots, more
+than the bench's 0.5 mV settling bound, so bbamp2 had not settled at slow
+devices with fast passives and 0 C, as it barely settles at ss_cold in
+the offset bench (section 3.5). trim at ss_hv_hot stopped with a
+2.5e-21 s timestep at 4.0 us, in its first clocked slot; nanprobe was not
+run on it. The trim step at ss_rc_bcs (1.024 mV) and the range at ff_rc_wcs
+(23.997 mV) miss their limits at the two crossings that differ from a
+locked corner only in the passives (0.843 mV and 26.3 mV at ss_cold, 0.926
+mV and 29.0 mV at ff_hot); the input-referred step is a ratio of the DAC's
+MOS capacitance to the capacitance of the nodes it shares charge with,
+some of them MIM capacitors of bbamp2, but the cause was not analysed
+further. None of the four was mended, and all are on the open list. Every
+other figure holds.
+
+4.7 Where the wake run spends its time
+--------------------------------------
+
+Three variants of the wake bench ran at tt on 21 December 2026 (commit
+a67ffe7 with a scratch change to the bench, not in the tree), each pausing
+at 390.5 us, 4.5 us before the mark, with ``stop when`` and going on with
+``resume``, so that ``rusage`` splits the run. ngspice reads ``xtrtol``
+again at ``resume``, but not ``reltol``: a scratch deck with a d_cosim
+bridge took the same points after ``option reltol`` was changed at the
+pause. The machine was shared (about 30 % steal) with five other runs, so
+the seconds below are high against the iterations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - 0 to 390.5 us (search, quiet)
+     - 390.5 to 437 us (mark, quiet tail)
+   * - trtol 1 throughout, reltol 3e-4 (the bench)
+     - 119,136 points, 279,560 iterations, 1557 s
+     - past the 75-minute limit
+   * - trtol 7 from the pause (``xtrtol``)
+     - as above, 1568 s
+     - 135,378 points, 522,592 iterations, 2588 s
+   * - trtol 7 up to the pause, 1 after it
+     - 114,180 points, 251,597 iterations, 1095 s
+     - stopped by hand
+   * - reltol 1e-4, trtol 7 from the pause
+     - 126,558 points, 320,078 iterations, 1826 s
+     - past the 75-minute limit
+
+Two things follow. The quiet part is set by the breakpoints, not by the
+truncation control: trtol 7 there saves 4 % of the points. After each
+breakpoint ngspice drops to first order and cuts the next step to a tenth
+of the gap to the next one, so each 5 ns gap of the comb costs about four
+points, about 1130 a slot and 88,000 of the 119,000. A step bound that does
+not use breakpoints would cut that part about three times, but none was
+built. Under carrier, trtol 7 at reltol 3e-4 ran through (null 31, 3 mark
+slots fired, none of 8 quiet) but left 76.6 mV of mark margin against
+85.5 mV with trtol 1 (commit a258c61), about 9 % less at the last mark
+decision, more than the 3 % that the bench may lose, so the bench keeps
+trtol 1 throughout. A possible cause, not checked: trapezoidal integration
+moves a resonance down by about (omega h)^2 / 12, 1.7 % at the 14 points a
+period of that run, and the match steps 50 Ohm up to 3.47 kOhm (a loaded Q
+near 8), so the detector's input would lose a few per cent of amplitude
+and its square-law output about twice as much. The wake bench is therefore unchanged; its time-out went from 75
+to 180 minutes (section 5).
 
 5. Bench cost
 =============
@@ -1437,3 +1528,18 @@ bench were taken back, so the tree runs the benches of commit a0e390c. An
 offset bench that settles at ss_cold needs a cheaper settling wait (fewer
 slots once a start-up reset of bbamp2's feedback capacitor allows it) to fit
 a CI run of 75 minutes.
+
+The project's CI run of commit a67ffe7, whose circuits and benches are
+those of a0e390c, took 6620 s against 2975 s for a0e390c and ended
+SIGNOFF FAIL on a row outside the open list. The part of its output on
+record gives only the verdict, the faults check and the open list, not the
+row. With the same circuits and benches, a run 2.2 times slower would
+have taken rise (limit 20 minutes, 13.6 in the table above), mds (12, 6.1)
+and wake (75, 42.0) past their time-outs, so time-outs are the likely
+cause, though the record does not show it. On 21 December 2026 the
+project's machine showed about 30 % steal, and wake at tt ran past 75
+minutes with five other runs beside it (section 4.7). The time-outs are
+now about three times the wall times of the table or more: wake 180
+minutes, rise, trim and ramp 60, power and mds 30, kick and offset 20,
+and the short benches 10. A time-out is the guard against a run that
+hangs, and none of the limits of the rows moved.
