@@ -1453,10 +1453,16 @@ to 180 minutes (section 5).
 =============
 
 The table gives the wall time of each bench run in the clean-clone run of
-``bash .ci/run`` on commit 1bd9d78 on 21 December 2026, which took 50.0
-minutes on 8 cores and 358 CPU-minutes in all. The benches ran side by side
-on all 8 cores, so a run's CPU time is at most its wall time. The mds
-bench runs two decks at once.
+``bash .ci/run`` on commit a6b2a85 on 21 December 2026, which ended SIGNOFF
+OPEN after 90.4 minutes on 8 cores (5410 s in the spec check). The benches
+ran side by side on all 8 cores, so a run's CPU time is at most its wall
+time, and the 8 slots held about 640 run-minutes in all. From the third
+minute of the ramp runs, one and later three scratch runs of section 4.7
+shared the machine. The mds bench runs two decks at once. The earlier clean-clone run
+of commit 1bd9d78, with the same circuits and benches, took 50.0 minutes
+and 358 run-minutes, with wake at 39.4 to 42.0 minutes, rise at 13.1 to
+13.6 and offset at 2.0 to 2.1 a sample, so the machine ran these benches
+1.4 to 1.7 times slower on the later day.
 
 .. list-table::
    :header-rows: 1
@@ -1466,49 +1472,55 @@ bench runs two decks at once.
      - ss_cold
      - ff_hot
    * - wake
-     - 42.0 min
-     - 40.2 min
-     - 39.4 min
+     - 69.6 min
+     - 68.4 min
+     - 65.9 min
    * - rise
-     - 13.1 min
-     - 13.6 min
-     - 13.6 min
+     - 22.6 min
+     - 22.3 min
+     - 22.7 min
    * - ramp
-     - 8.8 min
-     - 8.5 min
-     - 9.2 min
+     - 20.4 min
+     - 19.8 min
+     - 20.6 min
    * - trim
-     - 8.2 min
-     - 8.4 min
-     - 7.4 min
+     - 15.7 min
+     - 15.8 min
+     - 15.9 min
    * - mds
-     - 5.5 min
-     - 6.1 min
-     - 4.1 min
+     - 9.5 min
+     - 10.0 min
+     - 7.8 min
    * - offset, 20 samples
-     - 42 min (2.1 a sample)
-     - 39 min (2.0 a sample)
-     - 42 min (2.1 a sample)
+     - 76.5 min (4.9 at most)
+     - 60.0 min (4.3 at most)
+     - 74.2 min (4.2 at most)
    * - power
-     - 3.5 min
+     - 6.7 min
      -
      -
    * - kick
-     - 1.9 min
-     - 1.9 min
-     - 1.9 min
+     - 3.7 min
+     - 4.0 min
+     - 3.8 min
    * - bbhp
-     - 0.7 min
-     - 0.6 min
-     - 0.6 min
+     - 1.3 min
+     - 1.3 min
+     - 1.3 min
    * - stab1, stab2, sign
      - under 10 s
      - under 10 s
      - under 10 s
 
-The wake bench is the longest run, at 34 to 36 CPU-minutes a corner when
-run alone (design-time runs of commit a258c61), inside its 40-minute aim.
-That run's verdict was SIGNOFF FAIL on one item: the planted stab1 fault
+The run misses both budgets of the plan's cost section on that day. The
+whole run took 90.4 minutes against 75, and wake ran 66 to 70 minutes a
+corner in the loaded run against at most 60 CPU-minutes (34 to 36
+CPU-minutes when run alone, design-time runs of commit a258c61). Section
+4.7 shows where the wake run spends its points and the cut that is left
+(a step bound through the regeneration without breakpoints). The offset
+bench takes a third of the run.
+
+The CI run of commit 1bd9d78 ended SIGNOFF FAIL on one item: the planted stab1 fault
 left stab1 at ss_cold without an operating point instead of failing it,
 because the bench shorted bbamp2's new replica output to its own vref
 source and its operating point fell into the false state with vcm near
@@ -1534,12 +1546,13 @@ those of a0e390c, took 6620 s against 2975 s for a0e390c and ended
 SIGNOFF FAIL on a row outside the open list. The part of its output on
 record gives only the verdict, the faults check and the open list, not the
 row. With the same circuits and benches, a run 2.2 times slower would
-have taken rise (limit 20 minutes, 13.6 in the table above), mds (12, 6.1)
-and wake (75, 42.0) past their time-outs, so time-outs are the likely
+have taken rise (limit 20 minutes, 13.6 in the run of 1bd9d78), mds (12,
+6.1) and wake (75, 42.0) past their time-outs, so time-outs are the likely
 cause, though the record does not show it. On 21 December 2026 the
 project's machine showed about 30 % steal, and wake at tt ran past 75
 minutes with five other runs beside it (section 4.7). The time-outs are
-now about three times the wall times of the table or more: wake 180
+now about three times the wall times of the run of 1bd9d78 or more: wake 180
 minutes, rise, trim and ramp 60, power and mds 30, kick and offset 20,
 and the short benches 10. A time-out is the guard against a run that
-hangs, and none of the limits of the rows moved.
+hangs, and none of the limits of the rows moved. In the run of a6b2a85
+rise took 22.6 minutes, past its old limit of 20.
