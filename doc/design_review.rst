@@ -170,7 +170,12 @@ table gives each finding with its fix and the test or run that covers it.
        other corners.
      - high
      - Replica stacks of about 20 longer devices in detbias, breakpoints
-       only at the clock edges, no global maximum step.
+       only at the clock edges, no global maximum step. wake costs 34 to
+       36 CPU-minutes a corner alone, but 66 to 70 minutes in the loaded
+       CI run of a6b2a85, past the 60 that the plan allows, and the whole
+       run took 90.4 minutes. The cut that is left (a step bound without
+       breakpoints through the regeneration) is in design notes section
+       4.7, and the budget is on the open list.
      - The cost table of the final CI run in the design notes.
    * - F4
      - rise cannot fail, because its carrier lasts 3 us and its final
@@ -374,7 +379,9 @@ at every corner, and the crossings are recorded in design notes section
 code added to the null in every sample that ran), and R9's whole-receiver checks
 hold in ``wake`` (done before the judged window, 12 decisions in it).
 
-F1, F3 to F6, F9 and F10 are repaired and covered as listed. F2 is
+F1, F4 to F6, F9 and F10 are repaired and covered as listed. F3 is
+repaired for a machine running wake alone but not for the loaded CI run,
+which took 90.4 minutes on commit a6b2a85. F2 is
 repaired for every bench but offset, whose samples still stop now and then. F7 is not
 repaired: three ways of finishing the winner to vss failed and are recorded
 in design notes section 3.1, and the finding is on the open list. F8 is
