@@ -981,6 +981,25 @@ that regenerates for more than a microsecond near the trip point is what
 stops the runs, in the readout and the searches alike, so a step bound that
 follows the tail enable instead of a fixed comb is the next thing to try.
 
+A fourth attempt replaced the 5 ns comb, in the generated decks of the CI
+run of commit a6b2a85, by a step bound without breakpoints: two 10 MHz
+sines in quadrature, each across an ideal 1 nF capacitor and gated on from
+30 ns to 1300 ns after every clk rise, so that the truncation-error control
+of those capacitors holds the step near 2 to 4.5 ns while the circuit keeps
+second-order integration. The 2 ns breakpoints across the clock edges
+stayed. Run by hand on 21 December 2026 (scratch decks, not in the tree),
+every sample that had stopped with a 1.25e-19 s timestep in that CI run ran
+through: tt 5 and 9 (nulls 22 and 23, 0.67 and 1.43 mV), ss_cold 5 and 13
+(19 and 40, 1.12 and 1.78 mV) and ff_hot 11 and 13 (32 and 30, 0.68 and
+1.09 mV). Samples 1 at each corner gave the nulls of the CI run and
+residuals within 5 uV of it (1.239, 1.943 and 0.532 mV), and ss_cold
+sample 11 quit again with its decision after the next step. A sample cost
+240 to 295 CPU-seconds with eight runs on the machine, about what the comb
+cost. The bench in the tree still has the comb, because a change of the
+shared step bound needs a whole CI run, so the row stays open. The step
+bound does not mend ss_cold, where a2 - ref still drifts (1.94 and 1.78 mV
+above).
+
 Five tt samples of an earlier version gave a null sigma of about 5.7 codes
 (5 mV), against the 3 mV budget, with the DAC's m= units making that figure
 pessimistic.
