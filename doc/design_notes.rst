@@ -1410,8 +1410,13 @@ figure: a2 - ref moved from 2.77 to 3.62 mV over the five rest slots, more
 than the bench's 0.5 mV settling bound, so bbamp2 had not settled at slow
 devices with fast passives and 0 C, as it barely settles at ss_cold in
 the offset bench (section 3.5). trim at ss_hv_hot stopped with a
-2.5e-21 s timestep at 4.0 us, in its first clocked slot; nanprobe was not
-run on it. The trim step at ss_rc_bcs (1.024 mV) and the range at ff_rc_wcs
+2.5e-21 s timestep at 4.0 us, 9.7 ns after a clk rise began, in a
+bisection transient of code 15. A rerun of the generated deck under
+nanprobe stopped at the same point and showed first a minimum NMOS
+(0.15 um by 0.13 um, source and bulk on vss) with its gate at -6.7 V, as
+the clock chains' minimum inverters switch (section 3.2), with 7503
+evaluations above 5 V in all, so it is the decoder stop of bbhp at
+ss_hv_cold again. The trim step at ss_rc_bcs (1.024 mV) and the range at ff_rc_wcs
 (23.997 mV) miss their limits at the two crossings that differ from a
 locked corner only in the passives (0.843 mV and 26.3 mV at ss_cold, 0.926
 mV and 29.0 mV at ff_hot); the input-referred step is a ratio of the DAC's
