@@ -1410,9 +1410,9 @@ figure: a2 - ref moved from 2.77 to 3.62 mV over the five rest slots, more
 than the bench's 0.5 mV settling bound, so bbamp2 had not settled at slow
 devices with fast passives and 0 C, as it barely settles at ss_cold in
 the offset bench (section 3.5). trim at ss_hv_hot stopped with a
-2.5e-21 s timestep at 4.0 us, 9.7 ns after a clk rise began, in a
-bisection transient of code 15. A rerun of the generated deck under
-nanprobe stopped at the same point and showed first a minimum NMOS
+2.5e-21 s timestep at 3.9993 us, 9.3 ns after a clk rise began, in one of
+its bisection transients. A rerun of the generated deck under nanprobe
+stopped at code 15, at the same point of the slot, and showed first a minimum NMOS
 (0.15 um by 0.13 um, source and bulk on vss) with its gate at -6.7 V, as
 the clock chains' minimum inverters switch (section 3.2), with 7503
 evaluations above 5 V in all, so it is the decoder stop of bbhp at
