@@ -1470,8 +1470,50 @@ trtol 1 throughout. A possible cause, not checked: trapezoidal integration
 moves a resonance down by about (omega h)^2 / 12, 1.7 % at the 14 points a
 period of that run, and the match steps 50 Ohm up to 3.47 kOhm (a loaded Q
 near 8), so the detector's input would lose a few per cent of amplitude
-and its square-law output about twice as much. The wake bench is therefore unchanged; its time-out went from 75
-to 180 minutes (section 5).
+and its square-law output about twice as much. The wake bench is therefore
+unchanged, and its time-out went from 75 to 180 minutes (section 5).
+
+The step bound without breakpoints was then tried on the whole run. The
+5 ns comb from 30 ns to 1300 ns after each rise was replaced by two 10 MHz
+sines in quadrature, each across an ideal 1 nF capacitor and gated on over
+that span, whose truncation-error control holds the step between about 2.3
+and 4.5 ns (a scratch deck of the source alone gave 3.26 ns on average,
+against about 4.6 points for each 5 ns gap of the comb). The 2 ns
+breakpoints across the clock edges stayed. ``signoff sim`` runs of
+21 December 2026 (commit a67ffe7 with the scratch change, not in the tree)
+ran through at every corner with the nulls of the CI run and margins
+within 0.7 mV of it. The table gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Null
+     - Mark margin
+     - Quiet margin
+     - Wall time
+   * - tt
+     - 31
+     - 85.4 mV (85.5 in CI)
+     - 46.3 mV (46.3)
+     - 61.9 min
+   * - ss_cold
+     - 32
+     - 100.6 mV (99.9)
+     - 50.3 mV (50.1)
+     - 61.0 min
+   * - ff_hot
+     - 31
+     - 44.9 mV (44.7)
+     - 39.7 mV (39.6)
+     - 58.3 min
+
+The runs shared the machine with four to seven others, and the deck
+prints no iteration count, so the saving is not measured yet. The CI run
+of a6b2a85 took 66 to 70 minutes for the comb version with seven others.
+The same source in place of the comb ran the offset samples that had
+stopped through (section 3.5). It is the next change to the shared step
+bound, with a whole CI run to judge it.
 
 5. Bench cost
 =============
