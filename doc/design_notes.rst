@@ -1583,7 +1583,8 @@ whole run took 90.4 minutes against 75, and wake ran 66 to 70 minutes a
 corner in the loaded run against at most 60 CPU-minutes (34 to 36
 CPU-minutes when run alone, design-time runs of commit a258c61). Section
 4.7 shows where the wake run spends its points and the cut that is left
-(a step bound through the regeneration without breakpoints). The offset
+(a step bound through the regeneration without breakpoints, which ran
+through at every corner but is not in the tree). The offset
 bench takes a third of the run.
 
 The CI run of commit 1bd9d78 ended SIGNOFF FAIL on one item: the planted stab1 fault
