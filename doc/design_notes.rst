@@ -1508,9 +1508,15 @@ within 0.7 mV of it. The table gives them.
      - 39.7 mV (39.6)
      - 58.3 min
 
-The runs shared the machine with four to seven others, and the deck
-prints no iteration count, so the saving is not measured yet. The CI run
-of a6b2a85 took 66 to 70 minutes for the comb version with seven others.
+The runs shared the machine with four to seven others, so their times say
+little. Two more runs at tt, side by side with nothing else, stopped at
+390.5 us and counted the search and quiet part. With the comb it took
+119,135 points, 279,558 iterations and 914 s, and with the step bound
+67,175 points, 204,641 iterations and 679 s. The step bound takes 44 % fewer
+points but more iterations a point (3.0 against 2.3), so it saves about a
+quarter of that part, about 4 minutes of a 34 to 36 minute run. The
+carrier is the rest of the run, so the step bound alone does not bring
+wake and CI inside their budgets on the slower machine.
 The same source in place of the comb ran the offset samples that had
 stopped through (section 3.5). It is the next change to the shared step
 bound, with a whole CI run to judge it.
