@@ -41,7 +41,8 @@ the schematic here. Unless a row says otherwise, they come from the
 clean-clone run of `bash .ci/run` on commit a6b2a85 of 21 December 2026,
 which ended SIGNOFF OPEN in 90.4 minutes on 8 cores. Its figures equal
 those of the earlier clean-clone runs of commits 1bd9d78 and a0e390c, whose
-circuits and benches it shares (it changes only time-outs and documents).
+circuits and benches it shares (against a0e390c it adds time-outs, two
+design-time make targets and documents).
 Rows not met are on the open list in signoff/pending with their reasons.
 The table gives the locked rows.
 
