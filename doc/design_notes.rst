@@ -1428,8 +1428,8 @@ other figure holds.
 4.7 Where the wake run spends its time
 --------------------------------------
 
-Three variants of the wake bench ran at tt on 21 December 2026 (commit
-a67ffe7 with a scratch change to the bench, not in the tree), each pausing
+The wake bench and three variants of it ran at tt on 21 December 2026
+(commit a67ffe7 with a scratch change to the bench, not in the tree), each pausing
 at 390.5 us, 4.5 us before the mark, with ``stop when`` and going on with
 ``resume``, so that ``rusage`` splits the run. ngspice reads ``xtrtol``
 again at ``resume``, but not ``reltol``: a scratch deck with a d_cosim
@@ -1461,8 +1461,8 @@ truncation control: trtol 7 there saves 4 % of the points. After each
 breakpoint ngspice drops to first order and cuts the next step to a tenth
 of the gap to the next one, so each 5 ns gap of the comb costs about four
 points, about 1130 a slot and 88,000 of the 119,000. A step bound that does
-not use breakpoints would cut that part about three times, but none was
-built. Under carrier, trtol 7 at reltol 3e-4 ran through (null 31, 3 mark
+not use breakpoints was expected to cut that part about three times, and
+the runs below measured less. Under carrier, trtol 7 at reltol 3e-4 ran through (null 31, 3 mark
 slots fired, none of 8 quiet) but left 76.6 mV of mark margin against
 85.5 mV with trtol 1 (commit a258c61), about 9 % less at the last mark
 decision, more than the 3 % that the bench may lose, so the bench keeps

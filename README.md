@@ -55,7 +55,7 @@ The table gives the locked rows.
 | power.analog_nw | at most 300 nW at tt | 235.1 | | | power, CI a6b2a85 | met |
 | trim.step_mv | at most 1.0 mV | 0.964 | 0.843 | 0.926 | trim, CI a6b2a85 | met |
 | trim.range_mv | at least 24 mV | 30.1 | 26.3 | 29.0 | trim, CI a6b2a85 | met |
-| offset.residual_mv, 20 samples a corner | at most 1.5 mV | 1.42 (18 of 20 gave a figure) | 2.12 (11 of 20, 3 over) | 1.21 (18 of 20) | offset, CI a6b2a85 | open: 7 samples stop at long regenerations, and at ss_cold a2 - ref still drifts after 10 settling slots (design notes section 3.5) |
+| offset.residual_mv, 20 samples a corner | at most 1.5 mV | 1.42 (18 of 20 gave a figure) | 2.12 (11 of 20, 3 over) | 1.21 (18 of 20) | offset, CI a6b2a85 | open: 13 samples give no figure (6 stop at long regenerations, 1 finds no initial point, 6 quit in the ss_cold readout), and at ss_cold a2 - ref still drifts after 10 settling slots (design notes section 3.5) |
 | stab1.pm_deg | at least 60 deg | 96.1 | 98.3 | 99.9 | stab1, CI a6b2a85 | met |
 | stab2.pm_deg | at least 60 deg | 87.7 | 87.8 | 92.1 | stab2, CI a6b2a85 | met |
 | model.rise_error_pct | at most 15 % | | | | | open: the model is not built |
