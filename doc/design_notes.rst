@@ -544,10 +544,15 @@ inside the model on iref was wrong.
 
 Every clocked bench now bounds its step across each clock edge. The short
 comparator transients take a 2 ns maximum step across the decision. The
-long benches include benches/clockbreak.spice, a bench-only PWL source that
+long benches include benches/clockbreak.spice, a bench-only source that
 puts an ngspice breakpoint every 2 ns for 30 ns after each clk rise and
-fall and every 5 ns through the regeneration, which costs far fewer points
-than a global 2 ns bound (about four times the points).
+fall, which costs far fewer points than a global 2 ns bound (about four
+times the points). Through the regeneration, from 30 ns to 1300 ns after
+each rise, it holds the step near 3 ns without breakpoints: two 10 MHz
+sines in quadrature, each across an ideal 1 nF capacitor and gated on over
+that span, whose truncation-error control bounds the step (section 4.7).
+Up to commit 901ef34 that span carried a breakpoint every 5 ns, which
+stopped offset samples now and then (section 3.5).
 
 Two gaps in that comb stopped offset samples. ngspice drops the first
 breakpoint of each repeat of a PWL source, and the source repeated from the
@@ -995,10 +1000,13 @@ through: tt 5 and 9 (nulls 22 and 23, 0.67 and 1.43 mV), ss_cold 5 and 13
 residuals within 5 uV of it (1.239, 1.943 and 0.532 mV), and ss_cold
 sample 11 quit again with its decision after the next step. A sample cost
 240 to 295 CPU-seconds with eight runs on the machine, about what the comb
-cost. The bench in the tree still has the comb, because a change of the
-shared step bound needs a whole CI run, so the row stays open. The step
-bound does not mend ss_cold, where a2 - ref still drifts (1.94 and 1.78 mV
-above).
+cost. After commit 901ef34 that step bound is the shared one of
+benches/clockbreak.spice (section 3.2), and ``signoff sim`` runs of the tree
+on 21 December 2026 ran samples 1 and 2 at ss_cold (1.946 and 1.923 mV,
+nulls 36 and 52 with second-search shifts of -2 and -11 codes) and at
+ff_hot (0.537 and 0.669 mV) through. It does not mend ss_cold, where a2 -
+ref still drifts (2.1 to 6.1 mV over the search in those two samples), so
+the row stays open.
 
 Five tt samples of an earlier version gave a null sigma of about 5.7 codes
 (5 mV), against the 3 mV budget, with the DAC's m= units making that figure
@@ -1057,6 +1065,18 @@ detector outn on bbamp1's inp so that the carrier raises a2. The benches
    * - the first judged-window scripts printed no figure
      - ``>`` in a control ``let`` is an output redirection in ngspice
      - ``gt`` and ``lt`` in every control expression
+   * - with the settling wait cut from 64 to 48 slots (240 us), the least
+       that the plan's cost section allows, the supply-ramp search at
+       ss_cold ended at code 63 with sat (``signoff sim`` of ``ramp`` on
+       21 December 2026, commit 901ef34 with the wait, the bench times and
+       the step bound of section 3.2 changed; nulls 31 at tt and 35 at
+       ff_hot against 32 and 34 in CI)
+     - the wait: with 64 slots and the same step bound the ramp runs gave
+       the nulls of CI (32, 33 and 34) and no quiet slot fired. Not traced
+       further (a2 was not plotted); the plan's 48 slots count only
+       bbamp2's own high-pass from an operating point, and this start is
+       from 0 V at the slowest corner
+     - the wait stays at 64 slots, and wake and ramp keep their 80 us
 
 4.3 Whole-receiver runs
 -----------------------
@@ -1518,8 +1538,100 @@ quarter of that part, about 4 minutes of a 34 to 36 minute run. The
 carrier is the rest of the run, so the step bound alone does not bring
 wake and CI inside their budgets on the slower machine.
 The same source in place of the comb ran the offset samples that had
-stopped through (section 3.5). It is the next change to the shared step
-bound, with a whole CI run to judge it.
+stopped through (section 3.5), and it became the shared step bound after
+commit 901ef34 (section 3.2).
+
+With that step bound in place, trtol 3 under the carrier was tried: the
+wake bench paused at 390.5 us, set ``xtrtol`` to 3 and resumed
+(``signoff sim`` of 21 December 2026, commit 901ef34 with the step bound of
+section 3.2 and the pause in the bench, six runs on the machine). The runs
+went through and kept the nulls (31, 32 and 31), 3 mark slots fired and no
+quiet slot, and each took about 40 minutes against about 60 with trtol 1.
+But a2 at the last mark decision moved far more than the 3 % that the bench
+may lose, and not the same way at every corner, so the bench keeps trtol 1
+throughout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mark at a2, trtol 1 (runs of section 4.7 above)
+     - Mark at a2, trtol 3 under the carrier
+     - Mark margin, trtol 3
+     - Quiet margin, trtol 3
+   * - tt
+     - 94.0 mV
+     - 91.2 mV (-3.0 %)
+     - 82.6 mV
+     - 46.0 mV
+   * - ss_cold
+     - 109.2 mV
+     - 85.0 mV (-22 %)
+     - 76.4 mV
+     - 47.3 mV
+   * - ff_hot
+     - 53.5 mV
+     - 57.1 mV (+6.8 %)
+     - 48.5 mV
+     - 39.1 mV
+
+The trtol 1 marks are the printed margins plus the 8.6 mV of the threshold
+code. A longer run of the same carrier with a tighter reltol, to show
+which of the two is nearer the truth, was not made.
+
+The offset bench was then measured the same way, on 21 December 2026, with
+tt sample 1 of the deck that ``signoff sim`` generates (commit 901ef34 and
+scratch changes to the deck, one or two runs on the machine). The bench
+integrates with gear, and there the step bound saves nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step bound from 30 to 1300 ns after each rise
+     - Accepted points
+     - Rejected points
+     - Iterations
+     - CPU
+     - Residual
+   * - 5 ns breakpoints (the bench up to 901ef34)
+     - 58,648
+     - 3,555
+     - 155,137
+     - 279 s
+     - 1.245 mV
+   * - the gated 10 MHz sines
+     - 53,773
+     - 17,882
+     - 175,000
+     - 280 s
+     - 1.238 mV
+   * - the sines gated by the comparator's tail enable in place of a
+       fixed span, without the 20 ns comb of the search slots
+     - 64,310
+     - 18,242
+     - 230,807
+     - 386 s
+     - 1.236 mV
+   * - the gated sines with trapezoidal integration
+     - stopped at 159.49 us, at a clk rise
+     -
+     -
+     -
+     -
+
+With the comb, 76 % of the accepted points lie from 30 to 1300 ns after a
+rise and 20 % in the 2 ns windows at the clock edges, about 1,480 a slot
+in every slot, settling slots included. The sines trade points for
+rejections under gear: the source alone, without the circuit, has a quarter
+of its points rejected with either method, and 40 % more points under gear
+than under trapezoidal integration. The tail enable does not serve as a
+gate, because it stays part-way high through the rest of the clock-high
+phase and falls with the clock, so its edges cost more points than the
+span saves. The offset bench therefore keeps its cost and gains only the samples that
+no longer stop. That cost depends on the machine as much as on the bench:
+1.8 ms an iteration on that day, against 0.69 ms for a sample of the same
+10-slot bench on a quiet machine on an earlier day (ss_cold sample 1,
+153,463 iterations in 106 s).
 
 5. Bench cost
 =============
