@@ -551,8 +551,8 @@ times the points). Through the regeneration, from 30 ns to 1300 ns after
 each rise, it holds the step near 3 ns without breakpoints: two 10 MHz
 sines in quadrature, each across an ideal 1 nF capacitor and gated on over
 that span, whose truncation-error control bounds the step (section 4.7).
-Up to commit 901ef34 that span carried a breakpoint every 5 ns, which
-stopped offset samples now and then (section 3.5).
+Up to commit 901ef34 that span carried a breakpoint every 5 ns. Offset
+samples stopped now and then with either (section 3.5).
 
 Two gaps in that comb stopped offset samples. ngspice drops the first
 breakpoint of each repeat of a PWL source, and the source repeated from the
@@ -1007,6 +1007,22 @@ nulls 36 and 52 with second-search shifts of -2 and -11 codes) and at
 ff_hot (0.537 and 0.669 mV) through. It does not mend ss_cold, where a2 -
 ref still drifts (2.1 to 6.1 mV over the search in those two samples), so
 the row stays open.
+
+The clean-clone CI run of commit af3c0d1, the first with that step bound in
+the tree, gave figures for 46 of the 60 samples: at most 1.43 mV at tt (18
+of 20), 2.13 mV at ss_cold (11 of 20, 3 over 1.5 mV) and 1.20 mV at ff_hot
+(17 of 20), with nulls of 19 to 52. Eight samples stopped with a
+1.25e-19 s timestep, more than the six of the run of a6b2a85, and not the
+same ones: tt 5 and 9, ss_cold 5, 12 and 13 and ff_hot 11 exactly at the
+start of a clk rise (69.49 to 139.49 us), and ff_hot 7 and 20 about
+0.48 us after one. tt 5 and 9, ss_cold 5 and 13 and ff_hot 11 had run
+through by hand with a version of the source that repeated from 0 and so
+put a breakpoint 0.51 us after each rise. The stops at the rise start fit
+the gap of section 3.2, where ngspice drops the first breakpoint of each
+repeat of a PWL source and both sources repeat from the rise start; that
+was not traced with nanprobe in these samples. ss_cold sample 8 found no
+initial point, samples 11, 14 and 19 decided after the next step of the
+readout, and samples 16 and 18 left a bracket wider than 1 mV.
 
 Five tt samples of an earlier version gave a null sigma of about 5.7 codes
 (5 mV), against the 3 mV budget, with the DAC's m= units making that figure
@@ -1637,16 +1653,18 @@ no longer stop. That cost depends on the machine as much as on the bench:
 =============
 
 The table gives the wall time of each bench run in the clean-clone run of
-``bash .ci/run`` on commit a6b2a85 on 21 December 2026, which ended SIGNOFF
-OPEN after 90.4 minutes on 8 cores (5410 s in the spec check). The benches
-ran side by side on all 8 cores, so a run's CPU time is at most its wall
-time, and the 8 slots held about 640 run-minutes in all. From the third
-minute of the ramp runs, one and later three scratch runs of section 4.7
-shared the machine. The mds bench runs two decks at once. The earlier clean-clone run
-of commit 1bd9d78, with the same circuits and benches, took 50.0 minutes
-and 358 run-minutes, with wake at 39.4 to 42.0 minutes, rise at 13.1 to
-13.6 and offset at 2.0 to 2.1 a sample, so the machine ran these benches
-1.4 to 1.7 times slower on the later day.
+``bash .ci/run`` on commit af3c0d1 on 21 December 2026, which ended SIGNOFF
+OPEN after 94.3 minutes on 8 cores (5646 s in the spec check). The benches
+ran side by side on all 8 cores with nothing else on the machine, so a
+run's CPU time is at most its wall time, and the runs held 672
+run-minutes in all (the mds bench runs two decks at once, so it held two
+cores for its time). The clean-clone run of commit a6b2a85, with the same
+circuits and the 5 ns comb in place of the step bound of section 3.2, took
+90.4 minutes and about 640 run-minutes, with one to three scratch runs
+beside it. The earlier clean-clone run of commit 1bd9d78, again with the
+same circuits, took 50.0 minutes and 358 run-minutes, with wake at 39.4 to
+42.0 minutes, rise at 13.1 to 13.6 and offset at 2.0 to 2.1 a sample, so
+the machine ran these benches 1.4 to 2.2 times slower on 21 December.
 
 .. list-table::
    :header-rows: 1
@@ -1656,54 +1674,68 @@ and 358 run-minutes, with wake at 39.4 to 42.0 minutes, rise at 13.1 to
      - ss_cold
      - ff_hot
    * - wake
-     - 69.6 min
-     - 68.4 min
-     - 65.9 min
+     - 68.3 min
+     - 65.3 min
+     - 64.5 min
    * - rise
-     - 22.6 min
-     - 22.3 min
-     - 22.7 min
+     - 21.7 min
+     - 22.1 min
+     - 22.0 min
    * - ramp
+     - 19.4 min
+     - 19.2 min
      - 20.4 min
-     - 19.8 min
-     - 20.6 min
    * - trim
-     - 15.7 min
-     - 15.8 min
-     - 15.9 min
+     - 17.2 min
+     - 17.8 min
+     - 16.9 min
    * - mds
-     - 9.5 min
-     - 10.0 min
      - 7.8 min
+     - 8.5 min
+     - 7.1 min
    * - offset, 20 samples
-     - 76.5 min (4.9 at most)
-     - 60.0 min (4.3 at most)
-     - 74.2 min (4.2 at most)
+     - 88.8 min (5.5 at most)
+     - 78.0 min (5.4 at most)
+     - 84.9 min (5.4 at most)
    * - power
-     - 6.7 min
+     - 6.4 min
      -
      -
    * - kick
-     - 3.7 min
-     - 4.0 min
      - 3.8 min
+     - 3.7 min
+     - 3.5 min
    * - bbhp
-     - 1.3 min
-     - 1.3 min
-     - 1.3 min
+     - 1.1 min
+     - 1.6 min
+     - 1.4 min
    * - stab1, stab2, sign
      - under 10 s
      - under 10 s
      - under 10 s
 
+The offset bench held 252 of the 672 run-minutes and wake 198. signoff
+queues the runs in the order of the rows, the locked rows first, so the
+three ramp runs, whose row is the project's own, started only 73 minutes
+into the run, as the last offset samples ran, and after the last of those
+ended at 77 minutes the run went on for 17 minutes on three to five
+cores. The wall times come from the run folders' log
+files (first and last write).
+
 The run misses both budgets of the plan's cost section on that day. The
-whole run took 90.4 minutes against 75, and wake ran 66 to 70 minutes a
+whole run took 94.3 minutes against 75, and wake ran 65 to 68 minutes a
 corner in the loaded run against at most 60 CPU-minutes (34 to 36
 CPU-minutes when run alone, design-time runs of commit a258c61). Section
-4.7 shows where the wake run spends its points and the cut that is left
-(a step bound through the regeneration without breakpoints, which ran
-through at every corner but is not in the tree). The offset
-bench takes a third of the run.
+4.7 shows where the wake run spends its points and the cuts tried: the
+step bound without breakpoints (kept; it saved 1 to 3 minutes a wake run
+in CI against the run of a6b2a85), a settling wait of 48 slots (the
+ss_cold supply-ramp search then ended saturated, section 4.2) and trtol 3
+under the carrier (a2 at the last mark decision moved by up to 22 %). The
+cuts left are in the offset bench, which takes more than a third of the
+run, and in the tail: the supply-ramp case could run inside the wake
+bench, whose runs start first, starting it from a supply ramp instead of
+an operating point, which would save the three ramp runs (59 run-minutes)
+and most of that tail. Neither was tried.
 
 The CI run of commit 1bd9d78 ended SIGNOFF FAIL on one item: the planted stab1 fault
 left stab1 at ss_cold without an operating point instead of failing it,

@@ -159,23 +159,25 @@ table gives each finding with its fix and the test or run that covers it.
        offset samples, wake at tt at 79.5 us).
      - high
      - The step is bounded across every clock edge: breakpoints every 2 ns
-       for 30 ns after each edge (benches/clockbreak.spice) in the long
-       benches, a 2 ns maximum step in the short comparator transients.
-       Design notes section 3.2 gives the cause.
+       for 30 ns after each edge and gated quadrature sines through each
+       regeneration (benches/clockbreak.spice) in the long benches, a 2 ns
+       maximum step in the short comparator transients. Design notes
+       section 3.2 gives the cause.
      - ``trim``, ``ramp`` and ``wake`` at every corner run through in the
-       CI run of a0e390c. ``offset`` samples still stop now and then at a
-       long regeneration (design notes section 3.5, open list).
+       CI run of af3c0d1. ``offset`` samples still stop now and then, most
+       at the start of a clk rise (design notes section 3.5, open list).
    * - F3
      - wake costs 86 CPU-minutes a corner at tt and over an hour at the
        other corners.
      - high
      - Replica stacks of about 20 longer devices in detbias, breakpoints
        only at the clock edges, no global maximum step. wake costs 34 to
-       36 CPU-minutes a corner alone, but 66 to 70 minutes in the loaded
-       CI run of a6b2a85, past the 60 that the plan allows, and the whole
-       run took 90.4 minutes. The cut that is left (a step bound without
-       breakpoints through the regeneration) is in design notes section
-       4.7, and the budget is on the open list.
+       36 CPU-minutes a corner alone, but 65 to 68 minutes in the loaded
+       CI run of af3c0d1, past the 60 that the plan allows, and the whole
+       run took 94.3 minutes. The cuts tried (the step bound without
+       breakpoints, kept; 48 settling slots and trtol 3 under the carrier,
+       not kept) are in design notes sections 4.2 and 4.7, and the budget
+       is on the open list.
      - The cost table of the final CI run in the design notes.
    * - F4
      - rise cannot fail, because its carrier lasts 3 us and its final
@@ -381,7 +383,7 @@ hold in ``wake`` (done before the judged window, 12 decisions in it).
 
 F1, F4 to F6, F9 and F10 are repaired and covered as listed. F3 is
 repaired for a machine running wake alone but not for the loaded CI run,
-which took 90.4 minutes on commit a6b2a85. F2 is
+which took 94.3 minutes on commit af3c0d1. F2 is
 repaired for every bench but offset, whose samples still stop now and then. F7 is not
 repaired: three ways of finishing the winner to vss failed and are recorded
 in design notes section 3.1, and the finding is on the open list. F8 is

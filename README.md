@@ -38,26 +38,28 @@ part (benches/match.spice), tuned once at tt with an inductor Q of 40.
 All figures are schematic: the detector is not drawn yet, so the rows that
 the specification sets on the extracted detector (rise, mds) are judged on
 the schematic here. Unless a row says otherwise, they come from the
-clean-clone run of `bash .ci/run` on commit a6b2a85 of 21 December 2026,
-which ended SIGNOFF OPEN in 90.4 minutes on 8 cores. Its figures equal
-those of the earlier clean-clone runs of commits 1bd9d78 and a0e390c, whose
-circuits and benches it shares (against a0e390c it adds time-outs, two
-design-time make targets and documents).
+clean-clone run of `bash .ci/run` on commit af3c0d1 of 21 December 2026,
+which ended SIGNOFF OPEN in 94.3 minutes on 8 cores. Its circuits are those
+of the earlier clean-clone runs of commits 1bd9d78, a0e390c and a6b2a85,
+and its benches differ only in the step bound through each regeneration
+(design notes section 3.2). Every figure equals that of the run of
+a6b2a85 except the wake margins, which moved by at most 0.5 mV, and the
+offset samples.
 Rows not met are on the open list in signoff/pending with their reasons.
 The table gives the locked rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| wake.mark_fired (tt row and every-corner row) | at least 3 | 3 | 3 | 3 | wake, CI a6b2a85 | met |
-| wake.quiet_fired (tt row and every-corner row) | 0 | 0 | 0 | 0 | wake, CI a6b2a85 | met |
-| rise.t90_us | at most 5 us (stretch 2 us) | 1.669 | 1.677 | 1.569 | rise, CI a6b2a85 | met, stretch met |
-| mds.mds_dbm | at most -50 dBm (stretch -58) | -53.16 | -53.94 | -51.33 | mds, CI a6b2a85 | met, stretch not met |
-| power.analog_nw | at most 300 nW at tt | 235.1 | | | power, CI a6b2a85 | met |
-| trim.step_mv | at most 1.0 mV | 0.964 | 0.843 | 0.926 | trim, CI a6b2a85 | met |
-| trim.range_mv | at least 24 mV | 30.1 | 26.3 | 29.0 | trim, CI a6b2a85 | met |
-| offset.residual_mv, 20 samples a corner | at most 1.5 mV | 1.42 (18 of 20 gave a figure) | 2.12 (11 of 20, 3 over) | 1.21 (18 of 20) | offset, CI a6b2a85 | open: 13 samples give no figure (6 stop at long regenerations, 1 finds no initial point, 6 quit in the ss_cold readout), and at ss_cold a2 - ref still drifts after 10 settling slots (design notes section 3.5) |
-| stab1.pm_deg | at least 60 deg | 96.1 | 98.3 | 99.9 | stab1, CI a6b2a85 | met |
-| stab2.pm_deg | at least 60 deg | 87.7 | 87.8 | 92.1 | stab2, CI a6b2a85 | met |
+| wake.mark_fired (tt row and every-corner row) | at least 3 | 3 | 3 | 3 | wake, CI af3c0d1 | met |
+| wake.quiet_fired (tt row and every-corner row) | 0 | 0 | 0 | 0 | wake, CI af3c0d1 | met |
+| rise.t90_us | at most 5 us (stretch 2 us) | 1.669 | 1.677 | 1.569 | rise, CI af3c0d1 | met, stretch met |
+| mds.mds_dbm | at most -50 dBm (stretch -58) | -53.16 | -53.94 | -51.33 | mds, CI af3c0d1 | met, stretch not met |
+| power.analog_nw | at most 300 nW at tt | 235.1 | | | power, CI af3c0d1 | met |
+| trim.step_mv | at most 1.0 mV | 0.964 | 0.843 | 0.926 | trim, CI af3c0d1 | met |
+| trim.range_mv | at least 24 mV | 30.1 | 26.3 | 29.0 | trim, CI af3c0d1 | met |
+| offset.residual_mv, 20 samples a corner | at most 1.5 mV | 1.43 (18 of 20 gave a figure) | 2.13 (11 of 20, 3 over) | 1.20 (17 of 20) | offset, CI af3c0d1 | open: 14 samples give no figure (8 stop at the start of a clk rise, 1 finds no initial point, 5 quit in the ss_cold readout), and at ss_cold a2 - ref still drifts after 10 settling slots (design notes section 3.5) |
+| stab1.pm_deg | at least 60 deg | 96.1 | 98.3 | 99.9 | stab1, CI af3c0d1 | met |
+| stab2.pm_deg | at least 60 deg | 87.7 | 87.8 | 92.1 | stab2, CI af3c0d1 | met |
 | model.rise_error_pct | at most 15 % | | | | | open: the model is not built |
 | logic.failures | 0 | | | | | open: the logic bench is not built |
 | flow.violations, flow.slack_slow_ns, flow.slack_fast_ns | 0, at least 0, at least 0 | | | | | open: the flow is not built |
@@ -67,19 +69,19 @@ them from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| wake.margin_mark_mv (R1) | at least 9 mV | 85.5 | 99.9 | 44.7 | wake, CI a6b2a85 | met |
-| wake.margin_quiet_mv (R1) | at least 9 mV | 46.3 | 50.1 | 39.6 | wake, CI a6b2a85 | met |
-| sign.phase_deg (R3) | -45 to 45 deg | -15.9 | -15.3 | -16.8 | sign, CI a6b2a85 | met |
-| rise.gds_ratio, rise.gds_ratio_p (R5) | 0.8 to 1.25 | 1.074, 0.994 | 1.084, 1.042 | 1.117, 0.974 | rise, CI a6b2a85 | met |
-| rise.fall_us (review Q5) | at most 3 us | 1.757 | 1.813 | 1.627 | rise, CI a6b2a85 | met |
-| bbhp.undershoot_pct (R2) | at least 35 % | 43.4 | 40.3 | 52.0 | bbhp, CI a6b2a85 | met |
-| bbhp.last_decision_mv (three marks) | at least 9 mV | 15.3 | 16.7 | 13.3 | bbhp, CI a6b2a85 | met |
+| wake.margin_mark_mv (R1) | at least 9 mV | 85.4 | 100.4 | 44.9 | wake, CI af3c0d1 | met |
+| wake.margin_quiet_mv (R1) | at least 9 mV | 46.0 | 50.3 | 39.6 | wake, CI af3c0d1 | met |
+| sign.phase_deg (R3) | -45 to 45 deg | -15.9 | -15.3 | -16.8 | sign, CI af3c0d1 | met |
+| rise.gds_ratio, rise.gds_ratio_p (R5) | 0.8 to 1.25 | 1.074, 0.994 | 1.084, 1.042 | 1.117, 0.974 | rise, CI af3c0d1 | met |
+| rise.fall_us (review Q5) | at most 3 us | 1.757 | 1.813 | 1.627 | rise, CI af3c0d1 | met |
+| bbhp.undershoot_pct (R2) | at least 35 % | 43.4 | 40.3 | 52.0 | bbhp, CI af3c0d1 | met |
+| bbhp.last_decision_mv (three marks) | at least 9 mV | 15.3 | 16.7 | 13.3 | bbhp, CI af3c0d1 | met |
 | longrun (three marks, whole receiver) | every run decision fires, no quiet one | | | | make longrun | open: the runs were stopped before they finished |
-| kick.sys_offset_mv (F1) | at most 4 mV | 1.74 | 3.30 | 0.82 | kick, CI a6b2a85 | met |
-| stab2.pm_ref_deg (replica loop) | at least 60 deg | 84.3 | 84.6 | 88.9 | stab2, CI a6b2a85 | met |
-| stab2.band_edge_khz | 100 to 150 kHz | 125.8 | 130.5 | 104.0 | stab2, CI a6b2a85 | met |
-| trim.stepdev_pct (R7) | at most 5 % | 0.45 | 0.61 | 0.14 | trim, CI a6b2a85 | met |
-| ramp.quiet_fired (start-up after a supply ramp) | 0 | 0 (null 32) | 0 (null 33) | 0 (null 34) | ramp, CI a6b2a85 | met |
+| kick.sys_offset_mv (F1) | at most 4 mV | 1.74 | 3.30 | 0.82 | kick, CI af3c0d1 | met |
+| stab2.pm_ref_deg (replica loop) | at least 60 deg | 84.3 | 84.6 | 88.9 | stab2, CI af3c0d1 | met |
+| stab2.band_edge_khz | 100 to 150 kHz | 125.8 | 130.5 | 104.0 | stab2, CI af3c0d1 | met |
+| trim.stepdev_pct (R7) | at most 5 % | 0.45 | 0.61 | 0.14 | trim, CI af3c0d1 | met |
+| ramp.quiet_fired (start-up after a supply ramp) | 0 | 0 (null 32) | 0 (null 33) | 0 (null 34) | ramp, CI af3c0d1 | met |
 
 The whole-receiver runs found their null at codes 31 (tt), 32 (ss_cold)
 and 31 (ff_hot) and fired in every judged mark slot and in no quiet slot.
