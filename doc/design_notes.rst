@@ -1024,6 +1024,22 @@ was not traced with nanprobe in these samples. ss_cold sample 8 found no
 initial point, samples 11, 14 and 19 decided after the next step of the
 readout, and samples 16 and 18 left a bracket wider than 1 mV.
 
+The eight stopped samples were then run by hand from the decks of that CI
+run, with both sources of benches/clockbreak.spice repeating from 4 us
+instead of the rise start, so that a throwaway point at 4 us takes the
+dropped breakpoint and the one at the rise start stays (scratch decks of
+21 December 2026, eight runs side by side, not in the tree). All eight ran
+through: tt 5 and 9 (nulls 22 and 23, 0.676 and 1.433 mV), ss_cold 5 and
+13 (19 and 40, 1.123 and 1.777 mV), ff_hot 7, 11 and 20 (44, 32 and 41,
+0.891, 0.681 and 0.402 mV), and ss_cold 12 ran to the end but left a
+bracket wider than 1 mV. The figures of tt 5 and 9, ss_cold 5 and 13 and
+ff_hot 11 agree with those of the earlier hand runs above to the 0.01 mV
+given there. The same repeat
+from 4 us, together with 0.5 ns breakpoints across the clock chains, once
+stopped wake at tt inside the 5 ns comb (section 3.2), so the change needs
+the wake, ramp and power runs and a whole CI run before it goes into the
+shared source.
+
 Five tt samples of an earlier version gave a null sigma of about 5.7 codes
 (5 mV), against the 3 mV budget, with the DAC's m= units making that figure
 pessimistic.
