@@ -1751,7 +1751,21 @@ cuts left are in the offset bench, which takes more than a third of the
 run, and in the tail: the supply-ramp case could run inside the wake
 bench, whose runs start first, starting it from a supply ramp instead of
 an operating point, which would save the three ramp runs (59 run-minutes)
-and most of that tail. Neither was tried.
+and most of that tail.
+
+Two scratch runs of the wake deck of that CI run were made at each corner
+after it (21 December 2026, six runs side by side, about 70 minutes each,
+not in the tree). With both step-bound sources repeating from 4 us, as in
+section 3.5, wake ran through with the CI nulls (31, 32 and 31) and
+margins of 85.4, 100.6 and 44.9 mV (mark) and 46.2, 50.3 and 39.7 mV
+(quiet), within 0.2 mV of the CI run. Started from a supply ramp (vdd from
+0 V in 10 us with uic, the clock, rst_n and threshold pins as in the ramp
+bench, trapezoidal integration, the judged window 5 us later), wake ran
+through with the ramp bench's nulls (32, 33 and 34), fired in all 3 mark
+slots and in none of the 8 quiet ones, with margins of 84.8, 103.5 and
+52.7 mV (mark) and 46.4, 53.0 and 41.7 mV (quiet). A wake bench that
+starts from the supply ramp and judges 8 quiet slots ahead of the mark
+would therefore cover the ramp row as well; it was not built.
 
 The CI run of commit 1bd9d78 ended SIGNOFF FAIL on one item: the planted stab1 fault
 left stab1 at ss_cold without an operating point instead of failing it,
