@@ -1680,7 +1680,8 @@ circuits and the 5 ns comb in place of the step bound of section 3.2, took
 beside it. The earlier clean-clone run of commit 1bd9d78, again with the
 same circuits, took 50.0 minutes and 358 run-minutes, with wake at 39.4 to
 42.0 minutes, rise at 13.1 to 13.6 and offset at 2.0 to 2.1 a sample, so
-the machine ran these benches 1.4 to 2.2 times slower on 21 December.
+the machine ran these three benches 1.5 to 2.2 times slower on 21 December
+(wake 1.5 to 1.7, rise 1.6 to 1.7, offset 1.9 to 2.2 on the mean sample).
 
 .. list-table::
    :header-rows: 1

@@ -57,7 +57,7 @@ The table gives the locked rows.
 | power.analog_nw | at most 300 nW at tt | 235.1 | | | power, CI af3c0d1 | met |
 | trim.step_mv | at most 1.0 mV | 0.964 | 0.843 | 0.926 | trim, CI af3c0d1 | met |
 | trim.range_mv | at least 24 mV | 30.1 | 26.3 | 29.0 | trim, CI af3c0d1 | met |
-| offset.residual_mv, 20 samples a corner | at most 1.5 mV | 1.43 (18 of 20 gave a figure) | 2.13 (11 of 20, 3 over) | 1.20 (17 of 20) | offset, CI af3c0d1 | open: 14 samples give no figure (8 stop at the start of a clk rise, 1 finds no initial point, 5 quit in the ss_cold readout), and at ss_cold a2 - ref still drifts after 10 settling slots (design notes section 3.5) |
+| offset.residual_mv, 20 samples a corner | at most 1.5 mV | 1.43 (18 of 20 gave a figure) | 2.13 (11 of 20, 3 over) | 1.20 (17 of 20) | offset, CI af3c0d1 | open: 14 samples give no figure (8 stop with a 1.25e-19 s timestep, 6 of them at the start of a clk rise, 1 finds no initial point, 5 quit in the ss_cold readout), and at ss_cold a2 - ref still drifts after 10 settling slots (design notes section 3.5) |
 | stab1.pm_deg | at least 60 deg | 96.1 | 98.3 | 99.9 | stab1, CI af3c0d1 | met |
 | stab2.pm_deg | at least 60 deg | 87.7 | 87.8 | 92.1 | stab2, CI af3c0d1 | met |
 | model.rise_error_pct | at most 15 % | | | | | open: the model is not built |
