@@ -37,7 +37,7 @@ Rbkp   bkp 0 1k
 Vstep  src 0 PWL(0 {vdd/2} 200u {vdd/2} 201u {vdd/2-0.1} 220u {vdd/2-0.1} 221u {vdd/2}
 +                300u {vdd/2} 301u {vdd/2-0.033} 360u {vdd/2-0.033} 361u {vdd/2})
 Rsrc   src in 100k                                       ; bench source impedance
-Xamp2  in a2 ref vcm clk ib_amp2 vdd 0 bbamp2
+Xamp2  in a2 ref vcm clk 0 ib_amp2 vdd 0 bbamp2
 * The comparator's clock is held low, so it loads a2 and ref with its input
 * pair but makes no decisions. Its kicks are common-mode to within a few mV,
 * and a 2 ns step across a regeneration in every slot made this bench

@@ -25,7 +25,7 @@ Cdetn  outn 0 10f
 
 * ---------------------------------------------------------------- chain as wired in the receiver
 Xamp1  outn outp a1 vcm ib_amp1 vdd 0 bbamp1
-Xamp2  a1 a2 ref vcm clk ib_amp2 vdd 0 bbamp2
+Xamp2  a1 a2 ref vcm clk 0 ib_amp2 vdd 0 bbamp2
 Xcmp   a2 ref clk dout xp xn ib_cmp vdd 0 strongarm
 Xdac   xp xn code5 code4 code3 code2 code1 code0 vdd 0 trimdac
 Cload  dout 0 2f                                         ; logic flop input

@@ -42,7 +42,7 @@ Rsrc    rfs src 50
 Xmatch  src rf match
 
 * ---------------------------------------------------------------- receiver
-Xdut    rf iref clk dout code5 code4 code3 code2 code1 code0 vdd 0 wakerx
+Xdut    rf iref clk arst dout code5 code4 code3 code2 code1 code0 vdd 0 wakerx
 
 * The comparator's SR latch has no preferred state at the operating point,
 * so it starts cleared.

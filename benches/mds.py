@@ -108,7 +108,7 @@ def transient_deck(env, dbm):
 Vdd      vdd  0 {{vdd}}
 Iref     vdd  iref 10n
 Xbias    iref ib_det ib_amp1 ib_amp2 ib_cmp vcm vdd 0 bias
-Xdetbias ib_det vref vbn vbp vdd 0 detbias
+Xdetbias ib_det vref vbn vbp 0 vdd 0 detbias
 Vhamp2   ib_amp2 vdd 0
 Vhcmp    ib_cmp  vdd 0
 
@@ -163,10 +163,10 @@ def noise_deck(env):
 Vdd      vdd  0 {{vdd}}
 Iref     vdd  iref 10n
 Xbias    iref ib_det ib_amp1 ib_amp2 ib_cmp vcm vdd 0 bias
-Xdetbias ib_det vref vbn vbp vdd 0 detbias
+Xdetbias ib_det vref vbn vbp 0 vdd 0 detbias
 Xdet     rf outp outn vref vbn vbp vdd 0 detector
 Xamp1    outn outp a1 vcm ib_amp1 vdd 0 bbamp1
-Xamp2    a1 a2 ref vcm clk ib_amp2 vdd 0 bbamp2
+Xamp2    a1 a2 ref vcm clk 0 ib_amp2 vdd 0 bbamp2
 Xcmp     a2 ref clk dout xp xn ib_cmp vdd 0 strongarm
 Xdac     xp xn vdd 0 0 0 0 0 vdd 0 trimdac
 

@@ -23,7 +23,7 @@ Vhamp1  ib_amp1 vdd 0
 Vsig    sig   vcm dc 0
 Rsrc    sig   a1 1meg
 Cw_a1   a1    0 5f
-Xamp2   a1 a2 ref vcm clk ib_amp2 vdd 0 bbamp2
+Xamp2   a1 a2 ref vcm clk 0 ib_amp2 vdd 0 bbamp2
 Cw_a2   a2    0 5f
 Cw_ref  ref   0 5f
 
@@ -66,8 +66,8 @@ Vthr0   thr0  0 0
 .model trimlogic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/trim_search_nowait"]
 aadc [thr5 thr4 thr3 thr2 thr1 thr0 dout rst_n clk] [d_thr5 d_thr4 d_thr3 d_thr2 d_thr1 d_thr0 d_comp d_rst d_clk] inbridge
 .model inbridge adc_bridge in_low={vdd_dig/2} in_high={vdd_dig/2} rise_delay=1n fall_delay=1n
-alogic [d_thr5 d_thr4 d_thr3 d_thr2 d_thr1 d_thr0 d_comp d_rst d_clk] [d_sat d_done d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] trimlogic
-adac [d_sat d_done d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] [sat done logic5 logic4 logic3 logic2 logic1 logic0] outbridge
+alogic [d_thr5 d_thr4 d_thr3 d_thr2 d_thr1 d_thr0 d_comp d_rst d_clk] [d_arst d_sat d_done d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] trimlogic
+adac [d_arst d_sat d_done d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] [arst sat done logic5 logic4 logic3 logic2 logic1 logic0] outbridge
 .model outbridge dac_bridge out_low=0 out_high={vdd_dig} t_rise=20n t_fall=20n
 
 * ---------------------------------------------------------------- code pins

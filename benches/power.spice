@@ -6,9 +6,9 @@
 .include $ROOT/benches/clockbreak.spice
 
 * ---------------------------------------------------------------- schedule
-* rst_n rises in the middle of a clock-low phase and the logic settles for
-* 64 slots, so the window from 20 us to 120 us is quiet and clocked with the
-* code held. It spans exactly 20 clock periods.
+* rst_n rises in the middle of a clock-low phase. The start-up reset and
+* the search are over by 152 us, so the window from 155 us to 255 us is
+* quiet and clocked with the code held. It spans exactly 20 clock periods.
 .param t_rst    = 8.25u
 
 * ---------------------------------------------------------------- supplies and reference
@@ -24,7 +24,7 @@ Rsrc    src 0 50
 Xmatch  src rf match
 
 * ---------------------------------------------------------------- receiver
-Xdut    rf iref clk dout code5 code4 code3 code2 code1 code0 vdd 0 wakerx
+Xdut    rf iref clk arst dout code5 code4 code3 code2 code1 code0 vdd 0 wakerx
 
 * The comparator's SR latch has no preferred state at the operating point,
 * so it starts cleared.
@@ -47,9 +47,9 @@ option method=gear
 
 * The bench reference is drawn from vdd, so its current is in i(Vdd).
 save i(Vdd) v(vdd)
-tran 20n 121u
-meas tran i_mean avg i(Vdd) from=20u to=120u
-meas tran v_mean avg v(vdd) from=20u to=120u
+tran 20n 256u
+meas tran i_mean avg i(Vdd) from=155u to=255u
+meas tran v_mean avg v(vdd) from=155u to=255u
 let analog_nw = -1e9 * i_mean * v_mean
 echo "analog_nw = $&analog_nw"
 .endc

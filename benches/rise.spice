@@ -16,7 +16,7 @@ Vhamp2  ib_amp2 vdd 0
 Vhcmp   ib_cmp  vdd 0
 
 * ---------------------------------------------------------------- detector and its load
-Xdetb   ib_det vref vbn vbp vdd 0 detbias
+Xdetb   ib_det vref vbn vbp 0 vdd 0 detbias
 Xdet    rf outp outn vref vbn vbp vdd 0 detector
 * bbamp1 loads the ladders as in the receiver, and bbamp2's 108 fF input
 * capacitor loads bbamp1.

@@ -26,7 +26,7 @@ Rdetn  srcn outn 1.6meg
 Vclk   clkg 0 0
 Rclk   clkg clk 1k
 Xamp1  outn outp a1 vcm ib_amp1 vdd 0 bbamp1
-Xamp2  a1 a2 ref vcm clk ib_amp2 vdd 0 bbamp2
+Xamp2  a1 a2 ref vcm clk 0 ib_amp2 vdd 0 bbamp2
 Xcmp   a2 ref clk dout cxp cxn ib_cmp vdd 0 strongarm
 
 * The bleeds run at a few pA, so the default 1 pS gmin steps fail to find

@@ -28,7 +28,7 @@ Iinj   0 nota dc 0 ac 0
 * ---------------------------------------------------------------- next stage as load, clock held low
 Vclk   clkg 0 0
 Rclk   clkg clk 1k
-Xamp2  nfb a2 a2ref vcm clk ib_amp2 vdd 0 bbamp2
+Xamp2  nfb a2 a2ref vcm clk 0 ib_amp2 vdd 0 bbamp2
 Xcmp   a2 a2ref clk dout cxp cxn ib_cmp vdd 0 strongarm          ; comparator on a2, clock held low
 
 * The bleeds run at a few pA, so the default 1 pS gmin steps fail to find

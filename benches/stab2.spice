@@ -26,12 +26,12 @@ XMbias ib_amp2 ib_amp2 vdd vdd sg13_lv_pmos w=1u l=4u   ; the ib diode of bbamp2
 Xclk   clk ps psb pd pdb vdd 0                          bbamp2_clock
 Xbleed ib_amp2 vcm gn gp vdd 0                          bbamp2_bleedbias
 
-Xnet   a1  nfb xn ps psb pd pdb gn gp vdd 0             bbamp2_net
+Xnet   a1  nfb xn ps psb pd pdb 0 vdd gn gp vdd 0       bbamp2_net
 Xota   vcm xn nota ib_amp2 vdd 0                        bbamp2_ota
 Vinj   nfb nota dc 0 ac 0
 Iinj   0 nota dc 0 ac 0
 
-Xnetr  vcm rfb xr ps psb pd pdb gn gp vdd 0             bbamp2_netref
+Xnetr  vcm rfb xr ps psb pd pdb 0 vdd gn gp vdd 0       bbamp2_netref
 Xotar  vcm xr rota ib_amp2 vdd 0                        bbamp2_ota
 Vinjr  rfb rota dc 0 ac 0
 Iinjr  0 rota dc 0 ac 0
@@ -43,7 +43,7 @@ Xcmp   nfb rfb clk dout cxp cxn ib_cmp vdd 0 strongarm       ; next stage, clock
 * the same 10 nA. A second bias block lost the ss_cold operating point.
 Vsig   sig 0 dc {vdd/2} ac 0
 Rsig   sig c1 100k
-Xamp2  c1 c2 c2r vcm clk ib_amp1 vdd 0 bbamp2
+Xamp2  c1 c2 c2r vcm clk 0 ib_amp1 vdd 0 bbamp2
 Xcmpc  c2 c2r clk doutc cxpc cxnc ib_cmp vdd 0 strongarm   ; next stage, clock held low
 
 * The bleeds run at a few pA, so the default 1 pS gmin steps fail to find

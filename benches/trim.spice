@@ -25,7 +25,7 @@ Vhamp1  ib_amp1 vdd 0
 Vsig    sig   vcm pulse(0 0 10n 20n 20n 100u 200u)
 Rsrc    sig   a1 1meg
 Cw_a1   a1    0 5f
-Xamp2   a1 a2 ref vcm clk ib_amp2 vdd 0 bbamp2
+Xamp2   a1 a2 ref vcm clk 0 ib_amp2 vdd 0 bbamp2
 Cw_a2   a2    0 5f
 Cw_ref  ref   0 5f
 

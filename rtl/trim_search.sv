@@ -4,7 +4,8 @@
 `timescale 1ns / 1ps
 
 module trim_search #(
-    parameter int SETTLE_SLOTS = 64
+    parameter int SETTLE_SLOTS = 20,
+    parameter int RESET_SLOTS  = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -12,7 +13,8 @@ module trim_search #(
     input  logic [5:0] thr,
     output logic [5:0] code,
     output logic       done,
-    output logic       sat
+    output logic       sat,
+    output logic       arst
 );
 
     // The comparator decides at the rising edge and holds dout in its latch, so
@@ -76,6 +78,15 @@ module trim_search #(
                 default: state <= HOLD;
             endcase
         end
+    end
+
+    // baseband reset
+    // Held from reset through the first RESET_SLOTS slots of the wait, while
+    // the detector bias comes up. The analog side delays its release into
+    // clock-low.
+    always_ff @(negedge clk or negedge rst_int_n) begin
+        if (!rst_int_n) arst <= 1'b1;
+        else            arst <= (state == SETTLE) && (32'(settle_count) + 1 < RESET_SLOTS);
     end
 
 endmodule

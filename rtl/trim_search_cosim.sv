@@ -6,20 +6,22 @@
 // d_cosim maps ports bit by bit, and some hosts reorder named ports, so the
 // logic is seen through one vector each way.
 module trim_search_cosim #(
-    parameter int SETTLE_SLOTS = 64
+    parameter int SETTLE_SLOTS = 20,
+    parameter int RESET_SLOTS  = 4
 ) (
     input  logic [8:0] din,    // {thr[5:0], comp, rst_n, clk}
-    output logic [7:0] dout    // {sat, done, code[5:0]}
+    output logic [8:0] dout    // {arst, sat, done, code[5:0]}
 );
 
-    trim_search #(.SETTLE_SLOTS(SETTLE_SLOTS)) u_search (
+    trim_search #(.SETTLE_SLOTS(SETTLE_SLOTS), .RESET_SLOTS(RESET_SLOTS)) u_search (
         .clk   (din[0]),
         .rst_n (din[1]),
         .comp  (din[2]),
         .thr   (din[8:3]),
         .code  (dout[5:0]),
         .done  (dout[6]),
-        .sat   (dout[7])
+        .sat   (dout[7]),
+        .arst  (dout[8])
     );
 
 endmodule

@@ -3,28 +3,29 @@
 * The networks and the OTAs are separate subcircuits, so that the stability
 * bench can open either loop at its OTA output.
 
-.subckt bbamp2 in out ref vcm clk ib vdd vss
+.subckt bbamp2 in out ref vcm clk rst ib vdd vss
 XMbias ib   ib  vdd vdd sg13_lv_pmos w=1u l=4u         ; holds the 10 nA ib sink, gate line of both tails
 Xclk   clk  ps  psb pd  pdb vdd vss                     bbamp2_clock
 Xbleed ib   vcm gn  gp  vdd vss                         bbamp2_bleedbias
+Xrst   rst  rs  rsb ib  vdd vss                         bbamp2_rstdelay
 
 * Signal path
-Xnet   in   out xn  ps  psb pd  pdb gn gp vdd vss       bbamp2_net
+Xnet   in   out xn  ps  psb pd  pdb rs rsb gn gp vdd vss bbamp2_net
 Xota   vcm  xn  out ib  vdd vss                         bbamp2_ota
 
 * Replica
 * ref rests where out rests and takes the same comparator kick, so inn can
 * follow inp. Its input side has an impedance like that of a1 at the kick's
 * time scale, so that both loops recover at the same rate.
-Xnetr  vcm  ref xr  ps  psb pd  pdb gn gp vdd vss       bbamp2_netref
+Xnetr  vcm  ref xr  ps  psb pd  pdb rs rsb gn gp vdd vss bbamp2_netref
 Xotar  vcm  xr  ref ib  vdd vss                         bbamp2_ota
 .ends bbamp2
 
 * ---------------------------------------------------------------- input capacitors
 * Inverting stage, out = vcm - (Cin / Cf) in within the band.
-.subckt bbamp2_net in out xn ps psb pd pdb gn gp vdd vss
+.subckt bbamp2_net in out xn ps psb pd pdb rs rsb gn gp vdd vss
 XCin   in  xn  cap_cmim w=8.49u l=8.49u                ; 108 fF, gain 3, load on bbamp1
-Xloop  out xn  ps psb pd pdb gn gp vdd vss              bbamp2_loop
+Xloop  out xn  ps psb pd pdb rs rsb gn gp vdd vss       bbamp2_loop
 .ends bbamp2_net
 
 * The main summing node sees Cin in series with a1, which floats for the
@@ -32,13 +33,13 @@ Xloop  out xn  ps psb pd pdb gn gp vdd vss              bbamp2_loop
 * a microsecond (108 fF). The replica's Cin goes to vcm at a value between
 * the two, chosen in the kick bench so that both outputs have recovered
 * alike by the decision, 0.5 to 0.9 us after the clk rise.
-.subckt bbamp2_netref in out xn ps psb pd pdb gn gp vdd vss
+.subckt bbamp2_netref in out xn ps psb pd pdb rs rsb gn gp vdd vss
 XCin   in  xn  cap_cmim w=5.77u l=5.77u                ; 50 fF, matches the main loop's recovery at the decision
-Xloop  out xn  ps psb pd pdb gn gp vdd vss              bbamp2_loop
+Xloop  out xn  ps psb pd pdb rs rsb gn gp vdd vss       bbamp2_loop
 .ends bbamp2_netref
 
 * ---------------------------------------------------------------- feedback and load
-.subckt bbamp2_loop out xn ps psb pd pdb gn gp vdd vss
+.subckt bbamp2_loop out xn ps psb pd pdb rs rsb gn gp vdd vss
 XCf    out xn  cap_cmim w=4.9u  l=4.9u                 ; 36 fF feedback, sets tau with Csw
 XCl    out vss cap_cmim w=5.16u l=5.16u                ; 40 fF load, upper band edge near 120 kHz, divides the kick
 
@@ -50,6 +51,12 @@ XMsp   out psb cs  vdd sg13_lv_pmos w=0.15u l=0.3u     ; sample gate, PMOS half 
 XMdn   xn  pd  cs  vss sg13_lv_nmos w=0.15u l=0.3u     ; dump gate, NMOS half, L above min for leakage at ff_hot
 XMdp   xn  pdb cs  vdd sg13_lv_pmos w=0.15u l=0.3u     ; dump gate, PMOS half
 XCsw   cs  vss cap_cmim w=1.55u l=1.55u                ; 3.6 fF, about 5 fF with the switch junctions
+
+* Start-up reset
+* Shorts Cf while the detector bias comes up, so that the loop does not
+* carry that step into the search.
+XMresn out rs  xn  vss sg13_lv_nmos w=0.15u l=0.3u     ; reset gate, sized as the sample gates for leakage
+XMresp out rsb xn  vdd sg13_lv_pmos w=0.15u l=0.3u     ; reset gate, PMOS half
 
 * Bleed for the operating point
 * Gives xn a dc path of tens of GOhm while the clock is stopped. The gates
@@ -75,6 +82,25 @@ XMrq   gq  ib  vdd vdd sg13_lv_pmos w=0.15u l=20u      ; 0.3 nA for the PMOS rep
 XMrd   gq  gq  vss vss sg13_lv_nmos w=0.15u l=60u      ; sink diode, long so it saturates at ff_hot
 XMrk   gp  gq  vss vss sg13_lv_nmos w=0.15u l=60u      ; 0.3 nA out of the PMOS replica
 .ends bbamp2_bleedbias
+
+* ---------------------------------------------------------------- reset release delay
+* The logic moves on the clk fall, where a1 still carries the edge, and a
+* release there freezes that disturbance on Cf. The release is delayed into
+* the middle of clock-low: a copy of the ib line charges Cd from 0 V once
+* rst falls, and the inverters switch when Cd crosses about vdd / 2.
+.subckt bbamp2_rstdelay rst rs rsb ib vdd vss
+XMdc   dm  ib  vdd vdd sg13_lv_pmos w=1u l=4u          ; 10 nA charge current, copy of XMbias
+XMds   dx  rst dm  vdd sg13_lv_pmos w=0.15u l=0.5u     ; starts the charge when rst falls
+XMdr   dx  rst vss vss sg13_lv_nmos w=0.3u l=0.13u     ; empties Cd at once when rst rises
+XCd    dx  vss cap_cmim w=3.3u l=3.3u                  ; 16 fF, about 1.3 us to vdd / 2 with the gate loads
+XMi1p  dy  dx  vdd vdd sg13_lv_pmos w=0.15u l=1u       ; long L, little crowbar on the slow ramp
+XMi1n  dy  dx  vss vss sg13_lv_nmos w=0.15u l=1u       ; long L, little crowbar on the slow ramp
+XMi2p  rsb dy  vdd vdd sg13_lv_pmos w=0.15u l=0.13u    ; minimum logic
+XMi2n  rsb dy  vss vss sg13_lv_nmos w=0.15u l=0.13u    ; minimum logic
+XMi3p  rs  rsb vdd vdd sg13_lv_pmos w=0.15u l=0.13u    ; minimum logic
+XMi3n  rs  rsb vss vss sg13_lv_nmos w=0.15u l=0.13u    ; minimum logic
+Cw_dx  dx  vss 1f                                      ; wire estimate
+.ends bbamp2_rstdelay
 
 * ---------------------------------------------------------------- two-phase clock
 * Both gates are decoded from taps of one inverter chain, four inverter

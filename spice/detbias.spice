@@ -1,7 +1,7 @@
 * ---- detbias.spice : replica bias lines for the TMD detector ----
 * Device junction areas are left at as=0, so the kit computes them from w.
 
-.subckt detbias ib vref vbn vbp vdd vss
+.subckt detbias ib vref vbn vbp rst vdd vss
 
 * ---------------------------------------------------------------- input and I_R mirror
 * One I_R runs through both replicas in series (vdd, NMOS stack, vref, PMOS
@@ -64,6 +64,22 @@ XPS17  ps16  vbp ps17  vref sg13_lv_pmos w=2u l=2u      ; as XPS1
 XPS18  ps17  vbp ps18  vref sg13_lv_pmos w=2u l=2u      ; as XPS1
 XPS19  ps18  vbp ps19  vref sg13_lv_pmos w=2u l=2u      ; as XPS1
 XPS20  ps19  vbp vbp   vref sg13_lv_pmos w=2u l=2u      ; as XPS1
+
+* ---------------------------------------------------------------- start-up
+* I_R alone fills the decoupling and the ladder in about 300 us at ss_cold,
+* and the ladder's PMOS conduct only once vref - vbp reaches about 0.34 V.
+* While the logic holds rst, two mirror copies of a few tens of nA charge
+* vbn and vref. Each is limited by its mirror, so the lines stop at the
+* level that the stacks set for that current, and relax to the I_R level
+* once rst falls.
+XMsu1  su   ib   vdd vdd sg13_lv_pmos w=20u l=0.5u     ; vbn charge current, short L for headroom at 1.08 V
+XMsu2  vbn  rstb su  vdd sg13_lv_pmos w=2u  l=0.5u     ; vbn charge switch
+XMsv1  sv   ib   vdd vdd sg13_lv_pmos w=8u  l=0.5u     ; vref charge current, turns the ladder on within 30 us at ss_cold
+XMsv2  vref rstb sv  vdd sg13_lv_pmos w=2u  l=0.5u     ; vref charge switch
+XMrp   rstb rst  vdd vdd sg13_lv_pmos w=0.15u l=0.5u   ; rst inverter
+XMrn   rstb rst  vss vss sg13_lv_nmos w=0.15u l=0.5u   ; rst inverter
+Cw_su  su   vss 2f                                     ; wire estimate
+Cw_sv  sv   vss 2f                                     ; wire estimate
 
 * ---------------------------------------------------------------- foot
 XMfoot  vbp  vbp vss  vss  sg13_lv_nmos w=40u l=1u     ; wide and leaky, lifts vbp by 40 mV at most

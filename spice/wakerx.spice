@@ -1,10 +1,10 @@
 * ---- wakerx.spice : whole receiver, analog blocks wired together ----
 
-.subckt wakerx rf iref clk dout code5 code4 code3 code2 code1 code0 vdd vss
+.subckt wakerx rf iref clk arst dout code5 code4 code3 code2 code1 code0 vdd vss
 
 * ---------------------------------------------------------------- bias
 Xbias    iref ib_det ib_amp1 ib_amp2 ib_cmp vcm vdd vss bias
-Xdetbias ib_det vref vbn vbp vdd vss detbias
+Xdetbias ib_det vref vbn vbp arst vdd vss detbias
 
 * ---------------------------------------------------------------- detector
 Xdet     rf outp outn vref vbn vbp vdd vss detector
@@ -14,7 +14,7 @@ Xdet     rf outp outn vref vbn vbp vdd vss detector
 * inp side. The carrier then lowers a1 and raises a2. ref is bbamp2's
 * replica output, which rests with a2 and takes the same comparator kick.
 Xamp1    outn outp a1 vcm ib_amp1 vdd vss bbamp1
-Xamp2    a1 a2 ref vcm clk ib_amp2 vdd vss bbamp2
+Xamp2    a1 a2 ref vcm clk arst ib_amp2 vdd vss bbamp2
 
 * ---------------------------------------------------------------- comparator and trim
 Xcmp     a2 ref clk dout xp xn ib_cmp vdd vss strongarm

@@ -7,6 +7,7 @@ module trim_search_tb;
 
     localparam real PERIOD = 5000.0;
     localparam int  SETTLE = 4;
+    localparam int  RESET  = 3;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -15,15 +16,16 @@ module trim_search_tb;
     logic [5:0] code;
     logic       done;
     logic       sat;
+    logic       arst;
 
     int failures = 0;
     int checks   = 0;
     int fire_below = 32;   // comparator fires while code < fire_below
     int falling_edges = 0;
 
-    trim_search #(.SETTLE_SLOTS(SETTLE)) dut (
+    trim_search #(.SETTLE_SLOTS(SETTLE), .RESET_SLOTS(RESET)) dut (
         .clk(clk), .rst_n(rst_n), .comp(comp), .thr(thr),
-        .code(code), .done(done), .sat(sat)
+        .code(code), .done(done), .sat(sat), .arst(arst)
     );
 
     // clock: rises 4.5 us into each slot, falls 2.0 us into the next
@@ -48,6 +50,10 @@ module trim_search_tb;
         end
     endtask
 
+    // falling edge at which arst last fell
+    int arst_fall_edge = -1;
+    always @(negedge arst) arst_fall_edge = falling_edges;
+
     // one search: reset, release at release_ns, wait for done, count the falling edges taken
     task automatic run_search(input real release_ns, input int target, input int threshold,
                               output int slots);
@@ -56,8 +62,9 @@ module trim_search_tb;
         fire_below = target;
         thr = 6'(threshold);
         #10;
-        check(((^{code, done, sat}) !== 1'bx), "outputs known in reset");
+        check(((^{code, done, sat, arst}) !== 1'bx), "outputs known in reset");
         check(done == 1'b0 && code == 6'd32, "reset values");
+        check(arst === 1'b1, "baseband reset held in reset");
         #(release_ns - $realtime);
         rst_n = 1'b1;
         edges_at_release = falling_edges;
@@ -67,8 +74,12 @@ module trim_search_tb;
         join_any
         disable fork;
         check(done === 1'b1, "done rises");
-        check(((^{code, done, sat}) !== 1'bx), "outputs known after search");
+        check(((^{code, done, sat, arst}) !== 1'bx), "outputs known after search");
+        check(arst === 1'b0, "baseband reset released before done");
         slots = falling_edges - edges_at_release;
+        // two synchroniser edges, then RESET slots of the wait
+        check(arst_fall_edge - edges_at_release == 2 + RESET,
+              $sformatf("baseband reset released %0d edges after rst_n", arst_fall_edge - edges_at_release));
     endtask
 
     int slots, ref_slots;
