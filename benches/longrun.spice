@@ -6,11 +6,13 @@
 .include $ROOT/benches/clockbreak.spice
 
 * ---------------------------------------------------------------- schedule
-* Slots are 5 us, timed as in the wake bench. The search is done at 372 us,
-* and the judged window starts at the next slot boundary: four quiet slots,
-* 60 us of carrier (three marks, the longest run decoded), four quiet slots.
+* Slots are 5 us, timed as in the wake bench but from the operating point.
+* The search is done at 5 (settle_slots + 10.4) us, and the judged window
+* starts at the next slot boundary: four quiet slots, 60 us of carrier
+* (three marks, the longest run decoded), four quiet slots.
+.param settle_slots = 40
 .param t_rst    = 8.25u
-.param t_judge  = 375u
+.param t_judge  = {5u*(settle_slots + 11)}
 .param n_before = 4
 .param n_run    = 12
 .param n_after  = 4
@@ -94,7 +96,7 @@ let diff = v(xdut.a2) - v(xdut.ref)
 let rest_sum = 0
 let k = 0
 while k lt 6
-  let t_dec = 344.49e-6 + k*5e-6
+  let t_dec = t_judge - 30.51e-6 + k*5e-6
   meas tran diff_k find diff at=$&t_dec
   let rest_sum = rest_sum + diff_k
   let k = k + 1

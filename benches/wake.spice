@@ -13,7 +13,7 @@
 * 5 (settle_slots + 11.4) us, and the next slot boundary starts eight quiet
 * slots that judge the start-up, then the window of the locked rows: four
 * quiet slots, a 20 us mark, four quiet slots.
-.param settle_slots = 20
+.param settle_slots = 40
 .param t_ramp   = 10u
 .param t_rst    = 13.25u
 .param t_post   = {5u*(settle_slots + 12)}
@@ -24,6 +24,8 @@
 .param edge     = 50n
 .param p_mark   = 1e-7
 .param a_mark   = {2*sqrt(2*50*p_mark)}
+
+.csparam settle_slots = {settle_slots}
 
 * ---------------------------------------------------------------- supplies and reference
 Vdd     vdd   0 pwl(0 0 {t_ramp} {vdd})
@@ -66,7 +68,6 @@ option reltol=3e-4
 save v(vdd) v(dout) v(done) v(sat) v(clk) v(arst) v(xdut.a2) v(xdut.ref) v(xdut.a1)
 + v(xdut.outp) v(xdut.outn) v(xdut.xamp2.rs) v(xdut.xcmp.set) v(xdut.xcmp.reset)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-let settle_slots = 20
 let t_post  = 5e-6*(settle_slots + 12)
 let t_judge = t_post + 40e-6
 let t_end   = t_judge + 62e-6
@@ -193,8 +194,9 @@ let t_last_mark = t_judge + 39.49e-6
 let t_first_quiet = t_last_mark + 5e-6
 meas tran diff_last  find diff at=$&t_last_mark
 meas tran diff_first find diff at=$&t_first_quiet
-meas tran det_last   find v(xdut.outp)-v(xdut.outn) at=$&t_last_mark
-meas tran det_rest   find v(xdut.outp)-v(xdut.outn) at=$&t_judge
+let det = v(xdut.outp) - v(xdut.outn)
+meas tran det_last   find det at=$&t_last_mark
+meas tran det_rest   find det at=$&t_judge
 let mark_mv = 1000*diff_last - rest_mv
 let det_mark_mv = 1000*(det_last - det_rest)
 let margin_mark_mv  = 1000*diff_last - trip_high_mv
