@@ -10,7 +10,7 @@
 * The search is done at 5 (settle_slots + 10.4) us, and the judged window
 * starts at the next slot boundary: four quiet slots, 60 us of carrier
 * (three marks, the longest run decoded), four quiet slots.
-.param settle_slots = 40
+.param settle_slots = 20
 .param t_rst    = 8.25u
 .param t_judge  = {5u*(settle_slots + 11)}
 .param n_before = 4

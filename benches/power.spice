@@ -7,8 +7,8 @@
 
 * ---------------------------------------------------------------- schedule
 * rst_n rises in the middle of a clock-low phase. The start-up reset ends
-* at 57 us and the search starts at 222 us, so the window from 100 us to
-* 200 us is quiet and clocked with the code held. It spans exactly 20 clock
+* at 37 us and the search starts at 122 us, so the window from 40 us to
+* 120 us is quiet and clocked with the code held. It spans exactly 16 clock
 * periods.
 .param t_rst    = 8.25u
 
@@ -48,9 +48,9 @@ option method=gear
 
 * The bench reference is drawn from vdd, so its current is in i(Vdd).
 save i(Vdd) v(vdd)
-tran 20n 201u
-meas tran i_mean avg i(Vdd) from=100u to=200u
-meas tran v_mean avg v(vdd) from=100u to=200u
+tran 20n 121u
+meas tran i_mean avg i(Vdd) from=40u to=120u
+meas tran v_mean avg v(vdd) from=40u to=120u
 let analog_nw = -1e9 * i_mean * v_mean
 echo "analog_nw = $&analog_nw"
 .endc

@@ -99,11 +99,12 @@ end
 
 * ---------------------------------------------------------------- codes measured
 * The DAC is binary weighted, so every step between adjacent codes is one
-* of six carries (0 to 1, 1 to 2, 3 to 4, 7 to 8, 15 to 16, 31 to 32), and
-* each carry is measured at its lowest code. Code 63 gives the range and
-* code 0 is measured again at the end to show that the bench repeats.
-let ncodes = 13
-let codes = vector(13)
+* of six carries. Each carry is measured at its lowest code (0 to 1, 1 to 2,
+* 3 to 4, 7 to 8, 15 to 16, 31 to 32) and at its highest (62 to 63, 61 to
+* 62, 59 to 60, 55 to 56, 47 to 48), and 2 to 3 and 60 to 61 come with
+* them. Code 0 is measured again at the end to show that the bench repeats.
+let ncodes = 21
+let codes = vector(21)
 let codes[0] = 0
 let codes[1] = 1
 let codes[2] = 2
@@ -115,11 +116,19 @@ let codes[7] = 15
 let codes[8] = 16
 let codes[9] = 31
 let codes[10] = 32
-let codes[11] = 63
-let codes[12] = 0
-let trip = vector(13)
-let xtrip = vector(13)
-let bracket = vector(13)
+let codes[11] = 47
+let codes[12] = 48
+let codes[13] = 55
+let codes[14] = 56
+let codes[15] = 59
+let codes[16] = 60
+let codes[17] = 61
+let codes[18] = 62
+let codes[19] = 63
+let codes[20] = 0
+let trip = vector(21)
+let xtrip = vector(21)
+let bracket = vector(21)
 
 * ---------------------------------------------------------------- bisection
 * x is the source step with its sign turned, so a larger x raises a2 - ref
@@ -128,6 +137,8 @@ let bracket = vector(13)
 * that close the bracket. x is bisected to 8 uV (about 24 uV at the
 * comparator). Each window is centred on the trip point that the mean step
 * found so far predicts, and a window that misses it is widened fourfold.
+* A code next to the one before it starts from that code's trip plus the
+* mean step, in a narrower window.
 * The step is held to 2 ns, because a longer one across a regeneration
 * can send Newton to absurd voltages (5 ns stopped an evaluation at tt).
 let tedge = 3.98e-6
@@ -161,9 +172,14 @@ while slot < ncodes
       let slope = (xtrip[slot - 1] - xtrip[0])/codes[slot - 1]
       let guess = xtrip[0] + code*slope
       let half = 0.3e-3
+      if code = codes[slot - 1] + 1
+        let guess = xtrip[slot - 1] + slope
+        let half = 0.06e-3
+      end
     end
-    if slot = 12
+    if slot = ncodes - 1
       let guess = xtrip[0]
+      let half = 0.06e-3
     end
     let lo = guess - half
     let hi = guess + half
@@ -255,23 +271,31 @@ let winner_mv = 1000*winner
 let loser_mv = 1000*(vddop - loser)
 
 * ---------------------------------------------------------------- figures
-let steps = vector(6)
-let steps[0] = trip[1] - trip[0]
-let steps[1] = trip[2] - trip[1]
-let steps[2] = trip[4] - trip[3]
-let steps[3] = trip[6] - trip[5]
-let steps[4] = trip[8] - trip[7]
-let steps[5] = trip[10] - trip[9]
+* Adjacent measured codes give the steps, and the largest counts.
+let steps = vector(13)
+let nsteps = 0
+let slot = 1
+while slot < ncodes - 1
+  if codes[slot] = codes[slot - 1] + 1
+    let steps[nsteps] = trip[slot] - trip[slot - 1]
+    let nsteps = nsteps + 1
+  end
+  let slot = slot + 1
+end
+if nsteps <> 13
+  echo "trim: $&nsteps adjacent code pairs were found instead of 13, so no step figure"
+  quit 1
+end
 let stepmax = maximum(abs(steps))
-let stepmean = (trip[11] - trip[0])/63
+let stepmean = (trip[19] - trip[0])/63
 let centre = (trip[9] + trip[10])/2
-let upper = trip[11] - centre
+let upper = trip[19] - centre
 let lower = centre - trip[0]
 let range = upper
 if lower < upper
   let range = lower
 end
-let repeat = trip[12] - trip[0]
+let repeat = trip[20] - trip[0]
 let widest = maximum(bracket)
 
 let step_mv = 1000*stepmax
@@ -297,7 +321,7 @@ if widest > 0.1*abs(stepmean)
   let agree = 0
   echo "trim: a trip bracket is wider than a tenth of the mean step, so no step figure"
 end
-if trip[11] > trip[0]
+if trip[19] > trip[0]
   if agree = 1
     echo "step_mv = $&step_mv"
     echo "stepdev_pct = $&stepdev_pct"

@@ -13,7 +13,7 @@
 * 5 (settle_slots + 11.4) us, and the next slot boundary starts eight quiet
 * slots that judge the start-up, then the window of the locked rows: four
 * quiet slots, a 20 us mark, four quiet slots.
-.param settle_slots = 40
+.param settle_slots = 20
 .param t_ramp   = 10u
 .param t_rst    = 13.25u
 .param t_post   = {5u*(settle_slots + 12)}

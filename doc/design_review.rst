@@ -97,18 +97,20 @@ covers it. Figures come from the runs named in the design notes.
      - A two-flop reset synchroniser. The bench releases rst_n mid
        clock-low and judges only after done.
      - ``tb/trim_search_tb.sv`` sweeps the release over +-100 ns around a
-       rising edge. ``wake`` checks done before the first judged slot and
-       counts 12 decisions in the judged window.
+       rising edge. ``wake`` checks that the search ends in the slot before
+       the judged slots and counts one comparator decision (a set or reset
+       rise) in each of them.
    * - C1
      - The only trim search runs before bbamp2's high-pass and the bias
        lines have settled, keeps a null taken from a drifting a2, and every
        quiet slot fires once a2 settles.
      - high
-     - trim_search waits 64 slots (320 us) after reset before the first
-       trial, longer than 6 time constants of the 40 us high-pass and the
-       charging of the bias lines.
-     - ``ramp`` ramps the supply from 0 V with the clock running, runs the
-       search and judges 8 quiet slots after done.
+     - trim_search waits 20 slots (100 us) after reset before the first
+       trial. Through the first 4 it holds a reset across bbamp2's Cf in
+       both loops and a charge path on the detector bias lines (G1, S1, S2,
+       design notes section 2.5).
+     - ``wake`` ramps the supply from 0 V with the clock running, runs the
+       search and judges 8 quiet slots after it (row ``ramp_quiet``).
    * - C2
      - A run of four or more marks drops below the threshold within the
        run, because the 5 kHz high-pass decays by 32 us.
@@ -117,8 +119,8 @@ covers it. Figures come from the runs named in the design notes.
        The high-pass corner is 4 kHz (40 us), which keeps the last decision
        of a 60 us run above threshold at the smallest mark and still gives
        more than 35 % undershoot after a single mark.
-     - ``bbhp`` prints a2 at the last decision of a 60 us run (row
-       ``hp_longrun``). The whole-receiver case is ``make longrun``, whose
+     - ``bbhp`` prints a2 at the last decision of a 60 us run less the
+       10-code trip shift measured at that corner (row ``hp_longrun``). The whole-receiver case is ``make longrun``, whose
        runs have not finished yet (open list).
 
 2. Review of the first cut
@@ -153,7 +155,7 @@ table gives each finding with its fix and the test or run that covers it.
      - ``kick`` prints the rest difference and the differential kick at
        the decision at every corner. ``trim`` and ``offset`` drive the
        comparator from bbamp2's out and ref and load it with trimdac.
-       ``offset``, ``ramp`` and ``wake`` print the null code.
+       ``offset`` and ``wake`` print the null code.
    * - F2
      - Clocked transients stop with a 1e-20 s timestep (trim at tt,
        offset samples, wake at tt at 79.5 us).
@@ -185,8 +187,8 @@ table gives each finding with its fix and the test or run that covers it.
      - high
      - About 6 us of carrier at each power, and no figure unless the last
        microsecond moves by under 1 % of the step.
-     - ``rise`` at every corner, and a patched run with R_D four times too
-       high, recorded in the design notes.
+     - ``rise`` at every corner, and a patched run with I_R divided by 4,
+       recorded in design notes section 1.4.
    * - F5
      - wake prints its figures whenever done is high, even with sat set,
        and takes its margins from vcm and a nominal step.
@@ -256,11 +258,10 @@ or in the work that followed, and the last column names what shows it.
      - high
      - The table is itemised at about 400 CPU-minutes, 50 to 60 minutes
        on 8 cores. The threshold case runs inside each offset sample.
-     - The cost table of the CI run of 1bd9d78 in the design notes, section
-       5. The later CI run of c88ef78 was stopped after 76 minutes and
-       has no cost table.
-       The detector's own configuration waits for its layout, so its cost
-       is not measured yet.
+     - Design notes section 5 gives the cost table of the CI run of
+       af3c0d1 and the totals of the run of 1bd9d78. The detector's own
+       configuration waits for its layout, so its cost is not measured
+       yet.
    * - P2
      - One instance per DAC unit adds 115 devices and takes wake past its
        40 CPU-minutes.
@@ -288,19 +289,19 @@ or in the work that followed, and the last column names what shows it.
      - A row still unmet after three attempts can stand at a release only
        with a mark in the locked file.
      - medium
-     - The three attempts go in the design notes and the row stays in
-       signoff/pending.
-     - signoff/pending, whose reason names the design notes section that
-       records the attempts.
+     - The three attempts go in the design notes and the row stays on the
+       open list.
+     - The open list, whose reason names the design notes section that
+       records the attempts (section 3.5.1 for the offset row).
 
 4. Review of the replica output stage
 =====================================
 
 The plan was changed for F1: bbamp2 gained the port ref, the output of a
 replica of its OTA and feedback loop, and the comparator's inn moved from
-vcm to ref. The changed plan was reviewed by a reviewer who had no part in
-it and read only the specification and the plan, with arithmetic and small
-numpy models and no SPICE. The table gives each finding and what was done.
+vcm to ref. The changed plan was reviewed independently, against the
+specification and the plan alone, with arithmetic and small numpy models and
+no SPICE. The table gives each finding and what was done.
 
 .. list-table::
    :header-rows: 1
@@ -326,8 +327,8 @@ numpy models and no SPICE. The table gives each finding and what was done.
      - The replica amplifier had no stability row.
      - medium
      - stab2 opens the replica loop as well.
-     - Row ``stab2_ref`` (84 to 89 degrees in the runs of section 4 of
-       the design notes).
+     - Row ``stab2_ref`` (84.1 to 89.9 degrees over the corners and the
+       crossings, design notes sections 2.4 and 4.6).
    * - Q3
      - The random-offset budget left out the replica OTA and the
        mismatch of the two switched capacitors' charge injection, about
@@ -358,7 +359,8 @@ numpy models and no SPICE. The table gives each finding and what was done.
      - low
      - The mds bench takes the chain noise as that of a2 - ref with the
        replica in place. The kT/C term is not in the estimate.
-     - ``mds``. The missing kT/C term is stated in the design notes.
+     - ``mds``. The missing kT/C term is stated in design notes section
+       4.5.
    * - Q7
      - An offset bench that drives bbamp2 from a source unlike bbamp1
        can see a different systematic offset from the receiver.
@@ -367,7 +369,208 @@ numpy models and no SPICE. The table gives each finding and what was done.
        bbamp2 through bbamp1.
      - ``kick``.
 
-5. Status
+5. Review of the corner work
+============================
+
+The corner work up to commit 56894a2 was reviewed independently from its
+netlists, benches and open list, and three questions were worked in scratch
+decks outside the tree: how fast the baseband settles from the operating
+point and whether a start-up reset shortens the wait, what the benches can and
+cannot fail on, and how the second detector compares with the detector theory
+of the dissertation. A rerun of the whole-receiver bench at tt, ss_cold and
+ff_hot fired as recorded. a2 and ref each move 14 to 24 mV with a 30 us time
+constant, but their difference, which the comparator sees, settles far
+sooner. The table gives each finding, the fix in the tree and the test or run
+that covers it. A row whose outcome is not known yet is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - A 64-slot settling wait (320 us) sets much of the CPU of every clocked
+       run, although from the operating point a2 - ref drifts under 0.1 mV a
+       slot after 8 to 13 slots (time constant 28 to 32 us, the charge on
+       bbamp2's Cf in both loops). From a supply ramp, 48 slots are not
+       enough at ss_cold. A reset across Cf released on the clk fall freezes
+       a1's edge disturbance (-2.8 mV at the first decision), and one
+       released in clock-high freezes the kick (+12.3 mV).
+     - high
+     - trim_search asserts arst through reset and the first 4 slots of a
+       20-slot wait. bbamp2 closes a transmission gate across Cf of both
+       loops while it is asserted, and a current-starved delay releases it
+       0.8 to 2.0 us after the clk fall, in clock-low (design notes section
+       2.5).
+     - ``wake`` starts from a supply ramp at every corner with the
+       product's wait and prints the reset release instant (row
+       ``reset_release``), the drift over the last slot of the wait (row
+       ``settle_drift``) and the null. Open.
+   * - G2
+     - a2 - ref depends on the comparator's recent decisions. From the
+       operating point at ss_cold it settles at +0.90 mV while dout stays 1
+       and at -0.73 mV after dout flips, because the kick differs with the
+       outcome and the switched capacitor keeps it for about 30 us. The
+       search then chases an input that moves with its own decisions, a
+       likely cause of the residuals up to 2.13 mV at ss_cold.
+     - high
+     - The kick is made independent of the outcome, or kept off a2 and ref,
+       and what is left is measured.
+     - ``offset`` prints the drift of a2 - ref at each search decision and
+       the null of every sample. Open.
+   * - G3
+     - trim measures each carry only at its lowest code. A scratch run at tt
+       gave 0.971 mV from 62 to 63 and 0.962 mV from 47 to 48 against the
+       printed 0.964 mV, and the ss_rc_bcs crossing already gives 1.024 mV,
+       so the bench can pass a DAC that fails the step row.
+     - medium
+     - Each carry is measured at its highest code as well (62 to 63, 61 to
+       62, 59 to 60, 55 to 56, 47 to 48).
+     - ``trim`` at every corner prints the largest step over both ends of
+       every carry. Open.
+   * - G4
+     - wake judged its margins against rest plus 10 times a nominal
+       0.86 mV, while the mean step at tt is 0.959 mV, and counted decisions
+       from the bench's clock edges, so its decision count could not fail.
+       The 9 mV limit of ``hp_longrun`` sits below the 10-code threshold
+       that the row names.
+     - medium
+     - ``wake`` takes its trip from the search's own result, with the steps
+       bounded by the trim rows, and counts comparator decisions (set and
+       reset rises) in each judged slot. ``bbhp`` judges ``hp_longrun`` as a
+       margin over the 10-code threshold measured at that corner.
+     - ``wake`` and ``bbhp`` at every corner. Open.
+   * - G5
+     - At ff_hot the whole receiver gave 53.3 mV of a2 - ref at the last
+       mark decision (design notes section 4.3), while bbamp1 and bbamp2 fed
+       the detector's 26 mV step for 60 us give 78.7 mV. A third of the mark
+       is lost either in the bench (trapezoidal integration at trtol 1 and
+       reltol 3e-4 under the carrier) or in the assembled receiver (RF on
+       vcm or the bias lines, detector loading).
+     - medium
+     - ``wake`` prints the detector's output step at the last mark decision
+       (``det_mark_mv``). The bench is tightened if it loses the mark, and
+       the circuit is mended if the receiver does.
+     - ``det_mark_mv`` from ``wake`` against the rise bench at ff_hot, in
+       the design notes. Open.
+   * - G6
+     - mds is set by the baseband, not the detector. The detector theory of
+       the dissertation matches the second detector within 2 % in output
+       resistance and noise (with the kit's PMOS excess white noise, 1.88
+       times 4kT g_ds). The detector alone would reach -60.5, -61.2 and
+       -59.6 dBm at 10 dB SNR, and the chain reaches -53.2, -53.9 and
+       -51.3 dBm, because the detector supplies about 4 % of the noise
+       power at a2 - ref. The estimate leaves out the switched capacitor's
+       kT/C noise.
+     - low
+     - For the -58 dBm stretch, about 10 to 15 dB less baseband noise at the
+       comparator or a noise band that much narrower (the equivalent noise
+       band is 135 to 167 kHz). The kT/C term is stated in design notes
+       section 4.5.
+     - ``mds``, with a noise table by block in the design notes. Open.
+   * - G7
+     - The clean-clone CI run of af3c0d1 took 94.3 minutes on 8 cores (672
+       run-minutes, offset 252, wake 198, ramp 59) and that of 1bd9d78 took
+       50 minutes, before the extracted detector, the model and the flow
+       are added.
+     - high
+     - The short wait of G1, and wake started from the supply ramp so that
+       it carries the ramp row and the ramp bench leaves CI. The offset
+       bench moves to the short wait.
+     - The cost table of the final clean-clone CI run in design notes
+       section 5, against the target of wakerx architecture (section 4.5).
+       Open.
+
+6. Review of the start-up reset
+===============================
+
+The start-up reset that followed from G1 was reviewed independently before
+it was built, by arithmetic on the clock schedule, the RTL and the recorded
+figures. A scratch trace of the ss_cold supply-ramp start made afterwards
+confirmed S2 and named the late node. The table gives each finding, the fix
+in the tree and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The logic moves only on the clk fall and its output follows about
+       21 ns later, so a reset that it drives releases on the fall, which
+       G1 measured as worse than no reset. A delay in the bridge or in
+       SystemVerilog would be ideal, and the flow cannot build it.
+     - high
+     - A current-starved delay of kit devices in bbamp2, fed from its ib
+       line (10 nA into a 16 fF cap_cmim, then inverters), releases the
+       reset 0.8 to 2.0 us after the fall (design notes section 2.5).
+     - ``wake`` from a supply ramp at every corner prints the release
+       instant against the clk fall (row ``reset_release``) and the null.
+       Open.
+   * - S2
+     - With 48 slots the ss_cold ramp run fired in all six search decisions
+       and ended at code 63, so a2 - ref was at least about 27 mV off at
+       294.5 us, while the charge on Cf has decayed to under 1 mV by then.
+       The trace shows I_R (7.5 nA) filling the bias lines and the ladder in
+       about 310 us, the ladder's PMOS turning on at about 262 us, and a2 -
+       ref jumping from -11.5 to +144 mV.
+     - high
+     - detbias charges vbn and vref through two switched mirror copies of a
+       few tens of nA while arst is asserted (design notes section 2.5). The
+       wait is judged by row ``settle_drift`` (a2 - ref moves at most 0.1 mV
+       over the last slot of the wait). bbamp2's bleed bias lines gn and gp,
+       still slewing at 350 us at ss_cold in the trace, have no start-up
+       path.
+     - ``wake`` from a supply ramp at every corner prints the release
+       instant, the drift over the last slot of the wait and the null.
+       Open.
+   * - S3
+     - The wait is not most of the CPU of the largest benches. The quiet
+       part of wake is about 10 of 31 CPU-minutes, and the offset bench
+       already waits 10 slots. With a 10-slot wait and the ramp bench gone,
+       a quiet day still sums to about 280 run-minutes, past the 250 of
+       wakerx architecture (section 4.5).
+     - high
+     - Each bench's CPU is measured alone, and the carrier is the next cut
+       (the matrix solver compared side by side, fewer points a period only
+       where the bench's accuracy check allows).
+     - The cost table of the final clean-clone CI run in design notes
+       section 5. Open.
+   * - S4
+     - With mismatch the chain settles several times slower than in the
+       nominal runs of G1. ss_cold samples 1 and 2 of the 10-slot offset
+       bench drifted 2.1 and 6.1 mV over the search, and sample 2's null
+       moved from 42 to 52 between the 30-slot and the 10-slot bench.
+       Main and replica rest levels differ randomly and rebuild with a
+       32 us time constant after any reset.
+     - medium
+     - The wait also keeps the offset bench's drift, from the end of the
+       wait to the last search decision, under 0.2 mV on every sample.
+     - ``offset`` prints the drift of a2 - ref at each search decision and
+       the null of every sample. Open.
+   * - S5
+     - The random offset is about twice the 3 mV sigma of wakerx
+       architecture (section 4.4). The null spread of the 30-slot bench was
+       6.2 mV at tt and 6.6 mV at ss_cold, so with the null at 33 and a
+       ceiling of 53 the window holds about 2.6 sigma, and about 0.5 % of
+       parts would clip with sat.
+     - medium
+     - The offset bench prints the null's standard deviation in mV per
+       corner, the design notes give a mismatch breakdown by block, and the
+       largest contributor is reduced until sigma is at most 3 mV, or the
+       miss is listed with its figure.
+     - ``offset`` prints the drift of a2 - ref at each search decision and
+       the null of every sample. Open.
+
+7. Status
 =========
 
 The runs named above are in the tree. Their figures come from the
@@ -378,17 +581,24 @@ R3 holds in ``sign`` and in ``trim`` (trip(63) above trip(0)) at every
 corner. R4 and R5 hold in ``rise`` at every corner. R7 holds in ``trim``
 at every corner, and the crossings are recorded in design notes section
 4.6. R8 and R9 hold in the Icarus bench and in ``offset`` (the threshold
-code added to the null in every sample that ran), and R9's whole-receiver checks
-hold in ``wake`` (done before the judged window, 12 decisions in it).
+code added to the null in every sample that ran), and R9's whole-receiver
+checks held in the earlier ``wake`` bench (done before the judged window,
+12 decisions in it).
 
-F1, F4 to F6, F9 and F10 are repaired and covered as listed. F3 is
-repaired for a machine running wake alone but not for the loaded CI run,
-which took 94.3 minutes on commit af3c0d1. F2 is
-repaired for every bench but offset, whose samples still stop now and then. F7 is not
-repaired: three ways of finishing the winner to vss failed and are recorded
-in design notes section 3.1, and the finding is on the open list. F8 is
-kept by choice. Q1 to Q7 and P1 to P5 are covered as listed, except P4,
-which waits for the model. C1 (start-up after a supply ramp) is judged by
-``ramp``. C2 (a run of three marks) holds on bbamp2 alone at every corner
-(row ``hp_longrun``), and the whole-receiver case is built as ``make
-longrun`` but its runs have not finished, so it is on the open list.
+F1, F4 to F6, F9 and F10 are repaired and covered as listed. F3 is repaired
+for a machine running wake alone but not for the loaded CI run, which took
+94.3 minutes on commit af3c0d1. F2 is repaired for every bench but offset,
+whose samples still stop now and then. F7 is not repaired: three ways of
+finishing the winner to vss failed and are recorded in design notes section
+3.1, and the finding is on the open list. F8 is kept by choice. Q1 to Q7 and
+P1 to P5 are covered as listed, except P4, which waits for the model. C2 (a
+run of three marks) held on bbamp2 alone at every corner against the
+earlier 9 mV row (15.3, 16.7 and 13.3 mV), and ``hp_longrun`` now judges it
+against the trip shift measured at each corner (G4), whose figures are open.
+The whole-receiver case is built as ``make longrun`` but its runs have not
+finished, so it is on the open list.
+
+C1, G1, S1 and S2 are built as the start-up reset of design notes section
+2.5 and are judged in ``wake`` from a supply ramp (rows ``ramp_quiet``,
+``reset_release`` and ``settle_drift``), whose runs of the tree have no
+figures yet, so they are open. G2 to G7, S3, S4 and S5 are open.

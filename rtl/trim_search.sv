@@ -4,8 +4,8 @@
 `timescale 1ns / 1ps
 
 module trim_search #(
-    parameter int SETTLE_SLOTS = 40,
-    parameter int RESET_SLOTS  = 8
+    parameter int SETTLE_SLOTS = 20,
+    parameter int RESET_SLOTS  = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -6,8 +6,8 @@
 // d_cosim maps ports bit by bit, and some hosts reorder named ports, so the
 // logic is seen through one vector each way.
 module trim_search_cosim #(
-    parameter int SETTLE_SLOTS = 40,
-    parameter int RESET_SLOTS  = 8
+    parameter int SETTLE_SLOTS = 20,
+    parameter int RESET_SLOTS  = 4
 ) (
     input  logic [8:0] din,    // {thr[5:0], comp, rst_n, clk}
     output logic [8:0] dout    // {arst, sat, done, code[5:0]}

@@ -92,7 +92,7 @@ XMrk   gp  gq  vss vss sg13_lv_nmos w=0.15u l=60u      ; 0.3 nA out of the PMOS 
 XMdc   dm  ib  vdd vdd sg13_lv_pmos w=1u l=4u          ; 10 nA charge current, copy of XMbias
 XMds   dx  rst dm  vdd sg13_lv_pmos w=0.15u l=0.5u     ; starts the charge when rst falls
 XMdr   dx  rst vss vss sg13_lv_nmos w=0.3u l=0.13u     ; empties Cd at once when rst rises
-XCd    dx  vss cap_cmim w=3.65u l=3.65u                ; 20 fF, about 1.1 us to vdd / 2 with the gate loads
+XCd    dx  vss cap_cmim w=3.3u l=3.3u                  ; 16 fF, 0.8 to 0.9 us to vdd / 2 with the gate loads
 XMi1p  dy  dx  vdd vdd sg13_lv_pmos w=0.15u l=1u       ; long L, little crowbar on the slow ramp
 XMi1n  dy  dx  vss vss sg13_lv_nmos w=0.15u l=1u       ; long L, little crowbar on the slow ramp
 XMi2p  rsb dy  vdd vdd sg13_lv_pmos w=0.15u l=0.13u    ; minimum logic
