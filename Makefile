@@ -5,7 +5,7 @@
 PYTHON   ?= python3
 IVERILOG ?= iverilog
 RTL      := rtl/trim_search.sv rtl/trim_search_cosim.sv
-COSIM    := build/cosim/trim_search build/cosim/trim_search_nowait
+COSIM    := build/cosim/trim_search
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps cosim wake crossings longrun pytest signoff test clean
@@ -21,12 +21,6 @@ cosim: $(COSIM)
 build/cosim/trim_search: $(RTL)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -s trim_search_cosim -o $@ $(RTL)
-
-# One settling slot only, for benches that hold no baseband stage and start
-# from a settled operating point.
-build/cosim/trim_search_nowait: $(RTL)
-	mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -s trim_search_cosim -Ptrim_search_cosim.SETTLE_SLOTS=1 -o $@ $(RTL)
 
 # whole receiver at the typical corner
 wake: deps cosim

@@ -24,14 +24,16 @@ Vclk   clkg 0 PULSE(0 {vdd} 4.49u 20n 20n 2.48u 5u)
 Rclk   clkg clk 1k
 
 * Breakpoints every 2 ns for 30 ns after each clk edge, on a bench-only
-* node, because the kit's PSP103 has no voltage limiting.
-Vbkp   bkp 0 pwl(0 0 4490n 0
+* node, because the kit's PSP103 has no voltage limiting. The pattern
+* repeats from 4 us, because a PWL repeat drops its first breakpoint, which
+* must not be the start of the rise.
+Vbkp   bkp 0 pwl(0 0 4000n 0 4490n 0
 + 4492n 1m 4494n 0 4496n 1m 4498n 0 4500n 1m 4502n 0 4504n 1m 4506n 0
 + 4508n 1m 4510n 0 4512n 1m 4514n 0 4516n 1m 4518n 0 4520n 1m 4522n 0
 + 6990n 0
 + 6992n 1m 6994n 0 6996n 1m 6998n 0 7000n 1m 7002n 0 7004n 1m 7006n 0
 + 7008n 1m 7010n 0 7012n 1m 7014n 0 7016n 1m 7018n 0 7020n 1m 7022n 0
-+ 9490n 0) r=4490n
++ 9000n 0) r=4000n
 Rbkp   bkp 0 1k
 
 * ---------------------------------------------------------------- input pulses
