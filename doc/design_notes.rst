@@ -147,10 +147,12 @@ held low, with a 20 us step sized for a 0.3 V plateau, then a 60 us step sized
 for a 0.1 V peak (three marks). The table gives the undershoot and a2 - ref at
 the last decision of the 60 us run, in design-time ``signoff sim`` runs of
 21 December 2026. That figure is about 2 mV low, because the first pulse's
-undershoot has not decayed. Row hp_longrun now takes it less the 10-code trip
-shift measured at the same corner (wakerx design review findings, G4), and
-those figures will be added later. The whole-receiver case is the longrun
-bench (section 4.3).
+undershoot has not decayed. Row hp_longrun takes it less the 10-code trip
+shift that the bench measures at the same corner with the comparator and
+trimdac (wakerx design review findings, G4): 9.71, 8.48 and 9.41 mV at tt,
+ss_cold and ff_hot, so the margins are 5.60, 8.30 and 3.73 mV (design-time
+``signoff sim`` runs of commit e1f2862). The whole-receiver case is the
+longrun bench (section 4.3).
 
 =========  ==========  =============  ==============  ==============
 Corner     Undershoot  Last decision  a2 - ref, rest  a2 - vcm, rest
@@ -196,17 +198,16 @@ ff_hot     -0.20 mV  +1.23 mV  1.03 mV     -41.0 mV  92.1, 88.9  104.0 kHz
 ------------
 
 trim_search drives a baseband reset output, arst. It is asserted through reset
-and the first 8 slots of the settling wait (40 slots in the tree), and like
+and the first 4 slots of the settling wait (20 slots in the tree), and like
 every output of the logic it moves on the clk fall. While arst is asserted,
 bbamp2 closes a transmission gate across Cf of its main and its replica loop.
 The release must fall in clock-low. A release on the clk fall freezes a1's
 edge disturbance on Cf (-2.8 mV at the first decision), and a release in
 clock-high freezes the comparator kick (+12.3 mV), both in scratch decks
 outside the tree. A current-starved delay in bbamp2 therefore releases the
-gate 0.8 to 2.0 us after the fall. A copy of bbamp2's ib line charges a 20 fF
+gate 0.8 to 2.0 us after the fall. A copy of bbamp2's ib line charges a 16 fF
 cap_cmim with 10 nA from 0 V once arst falls, and inverters switch as it
-crosses about vdd / 2. With 16 fF the release came 0.82 us after the fall at
-ff_hot, too near the lower end.
+crosses about vdd / 2.
 
 detbias carries two switched mirror copies of its input, which charge vbn and
 vref with a few tens of nA while arst is asserted. Each is limited by its
@@ -220,8 +221,48 @@ of the supply-ramp start at ss_cold, a2 - ref then jumped from -11.5 to
 
 The wake bench starts from a supply ramp and prints the release instant
 against the clk fall (row reset_release) and the change of a2 - ref over the
-last slot of the wait (row settle_drift). The figures of the whole-receiver
-runs will be added later.
+last slot of the wait (row settle_drift). The wait must end once a2 - ref
+moves less than 0.1 mV a slot and the null equals that of a start from the
+operating point within one code, plus 4 slots of margin. The tree does not
+meet that criterion, so SETTLE_SLOTS stays at 20 and row settle_drift is on
+the open list. The table gives the design-time ``signoff sim`` runs of wake
+on commit a80fb63 (the circuits and timing of the tree) and scratch decks
+made from them that start from the operating point with the same logic.
+
+=========  =======  ==================  ==============  =========  ================
+Corner     Release  Drift, last slot    Null from ramp  Null, op   Largest a2 - ref
+=========  =======  ==================  ==============  =========  ================
+tt         0.89 us  0.20 mV             32              41         +3.5 mV
+ss_cold    0.92 us  2.2 mV              48              44         +107 mV
+ff_hot     0.82 us  0.36 mV             36              40         +3.6 mV
+=========  =======  ==================  ==============  =========  ================
+
+The failures met on the start-up, each with its cause and its status:
+
+* At ss_cold the ladder turns on after the release, so a2 - ref jumps to
+  +107 mV at 49.5 us and is still 16.5 mV high at the first search decision.
+  The charge path fills the lines in about 40 us at ss_cold, and the release
+  comes at 43 us. A reset held for 8 slots with a 40-slot wait was tried
+  (commit 3904b45); its ff_hot run stopped with a 2.5e-20 s timestep at
+  250.009 us, inside the search, so it was not kept.
+* At tt and ff_hot the charge currents lift vref to about 0.51 V against its
+  0.37 and 0.29 V, because the mirrors keep charging once the lines are at
+  level. The lines then relax for about 100 us, and bbamp1 turns about 1.5 %
+  of that common-mode step into a1 (a1 moved 3 mV and a2 - ref 2.7 mV while
+  vref fell 0.2 V at tt, scratch deck). A stop set by the level of vref was tried in scratch decks
+  of detbias and the detector alone. A PMOS sense from vref to a diode
+  loaded vref with 15 nA and held it 70 mV low while arst was asserted, and
+  an NMOS sense of two gate-source drops tripped at half of vref at ff_hot
+  and above it at ss_cold. Neither is built.
+* Started from the operating point with arst asserted, the charge path lifts
+  settled lines in the same way. With the charge path held off and an 8-slot
+  reset, the null from the operating point is 41 at tt and ff_hot, but at
+  ss_cold a2 - ref swings between +9 and -20 mV with a period of about 200 us
+  after the release and the null is 25 (scratch decks). The cause is not
+  known.
+* The release comes 0.82 us after the fall at ff_hot, inside the 0.8 to
+  2.0 us window by 25 ns. A 20 fF delay capacitor was tried only with the
+  8-slot reset, whose runs did not finish, so the tree keeps 16 fF.
 
 3. Comparator and trim
 ======================
@@ -322,18 +363,23 @@ while the pair integrates. Each of the six carries is measured at its lowest
 code (0 to 1 up to 31 to 32) and at its highest (62 to 63 down to 47 to 48),
 because the higher bits can change a carry's step (wakerx design review
 findings, G3), and trim prints the largest step over both ends. Code 63 gives
-the range. The figures of the bench with both ends will be added later.
+the range. In design-time ``signoff sim`` runs of the bench of commit 340cf14
+the largest step is 0.985 mV at tt (62 to 63), 0.862 mV at ss_cold (61 to 62)
+and 0.945 mV at ff_hot (59 to 60), against 0.973, 0.841 and 0.933 mV over the
+lowest ends alone. The range is 30.08, 26.25 and 28.92 mV.
 
 3.5 Offset bench
 ----------------
 
 The offset bench runs bbamp2 with its replica, strongarm, trimdac and the
-search logic through d_cosim for one mismatch sample: the settling slots, the
-search, six decisions that bisect the source voltage to read the trip at the
-null code in terms of a2 - ref, and a second search with the threshold code 10
-on the pins, which must end at its own null plus 10. The bench in the tree has
-10 settling slots and bbamp2's reset input tied low, and prints the null, the
-residual and the drift of a2 - ref over the search. Each decision leaves an
+product's logic image through d_cosim for one mismatch sample: the start-up
+reset and the 20-slot wait, the search, and six decisions that bisect the
+source voltage to read the trip at the null code in terms of a2 - ref. It
+prints the null and whether it leaves 8 codes to either end and room for the
+threshold code (row offset_null), a2 - ref at each search decision against
+the last slot of the wait, and the largest of those moves (drift_mv). The
+step bounds are a copy of those of section 3.2 that repeat from 4 us and hold
+the sines while a decision is still open. Each decision leaves an
 outcome-dependent offset on a2, so readout steps sized from a model of a2
 alternate (a bracket of 1.4 to 1.9 mV at ss_cold), and the source voltage is
 bisected instead (0.38 to 0.80 mV). Lighter step bounds than those of section
@@ -388,7 +434,29 @@ figure. The attempts are these.
 ~~~~~~~~~~~~~~~~~~~
 
 The fifth attempt is the start-up reset of section 2.5 with the offset bench
-of this tree, and its figures will be added later.
+of this tree. In 34 design-time samples with the seed set by hand (10 at tt,
+12 at ss_cold, 12 at ff_hot) every sample gave a figure, and every residual
+met 1.5 mV, at most 1.25 mV (tt sample 6). Every null lay inside the window
+(21 to 47). The drift over the search is at most 0.48, 0.38 and 0.33 mV at tt,
+ss_cold and ff_hot, and 0.40, 0.19 and 0.32 mV with the mismatch switched
+off, so most of it is systematic. It comes mostly at the first code step and
+at the last two decisions. With the codes forced, the same code held for 8
+slots with opposite outcomes moved a2 - ref by at most 0.04 mV, while a code
+step of 3 codes moved it 0.10 mV and a step to code 0 moved it 0.2 to
+0.3 mV, so the outcome-dependent part of wakerx design review findings, G2,
+is small in this tree and the code steps are what remains.
+
+The null's standard deviation over those samples is 5.4 mV at tt, 4.5 mV at
+ss_cold and 7.1 mV at ff_hot, against the 3 mV of wakerx architecture
+(section 4.4). The spread of the rest level of a2 - ref, which is bbamp2's
+main loop against its replica with its switches, is 2.0 to 2.1 mV, so the
+comparator and the DAC carry 4.7 to 6.9 mV. With mismatch in one block
+only, tt samples 1 and 2 moved the null by -3 and +1 codes (comparator), +4
+and -1 (OTAs), +2 and -4 (switched-capacitor switches) and 0 and 0 (DAC), too
+few samples for a sigma a block. Halving the comparator's share would take a
+pair of about 0.88 by 22 um and latch devices of about 2 by 1 um, which was
+not simulated. Row offset_spread judges the spread in codes and is on the
+open list.
 
 4. Whole receiver
 =================
@@ -436,8 +504,34 @@ by the trim rows, so the mark margin takes the highest trip that they allow
 and the quiet margin the lowest. The margin rows ask for 9 mV, about three
 standard deviations of the 2.15 to 2.95 mV rms at the comparator (mds bench).
 The bench counts set and reset rises in every judged slot and prints the
-detector's step at the last mark decision (det_mark_mv). Its figures will be
-added later.
+detector's step at the last mark decision (det_mark_mv). The table gives the
+clean-clone CI run of commit e1f2862, whose wake runs equal the design-time
+runs of section 2.5. Every one of the 20 judged slots held exactly one
+decision at every corner.
+
+=========  ====  ===========  ===========  ============  ======  ========  =========
+Corner     Null  Mark slots   Quiet slots  Start-up      Mark    Margin,   Margin,
+                 fired        fired        slots fired   (mV)    mark      quiet
+=========  ====  ===========  ===========  ============  ======  ========  =========
+tt         32    3 of 3       0 of 8       0 of 8        93.0    83.0 mV   44.3 mV
+ss_cold    48    3 of 3       0 of 8       0 of 8        92.4    82.4 mV   57.3 mV
+ff_hot     36    3 of 3       0 of 8       0 of 8        65.3    55.3 mV   38.5 mV
+=========  ====  ===========  ===========  ============  ======  ========  =========
+
+The third of the mark that the whole receiver seemed to lose at ff_hot
+(wakerx design review findings, G5) is mostly the bench. At the last mark
+decision the detector gives 28.1, 30.3 and 21.6 mV at tt, ss_cold and ff_hot
+in wake, against 31.0, 33.3 and 24.4 mV settled in the rise bench (design-time
+``signoff sim`` runs of commit e1f2862), so the wake bench's integration at
+reltol 3e-4 costs 9 to 11 % of the detector output, as section 4.4 found on
+2 us of carrier. a2 - ref is 3.3, 3.0 and 3.0 times the detector step there,
+the ratio that bbamp1 and bbamp2 alone give for a 26 mV step (78.7 mV), so
+the assembled receiver loses nothing in the baseband. The earlier 53.3 mV
+came from the run that started at the operating point, and this run gives
+69.6 mV (65.3 mV above its rest level). The difference between the two runs
+was not traced. The loss errs against the
+mark, and a reltol of 1e-4 under the carrier would about double the run, so
+the bench is kept.
 
 The earlier wake bench started from an operating point with a 64-slot wait and
 a nominal 0.86 mV step. In design-time runs on the circuits of commit a258c61
@@ -573,8 +667,11 @@ most 250 run-minutes, against the specification's aim of 30 minutes. wake
 costs 34 to 36 CPU-minutes a corner when run alone (commit a258c61). The ramp
 runs, queued after the locked rows, started 73 minutes in and left a tail of
 17 minutes on three to five cores. The tree now runs the supply-ramp case
-inside wake, and the ramp bench has left CI. A cost table of a clean-clone run
-of the tree is open.
+inside wake, and the ramp bench has left CI. The clean-clone CI run of
+commit e1f2862 (22 December 2026) ended SIGNOFF OPEN in 90.2 minutes on 8
+cores and about 706 run-minutes: wake 71.8, 68.1 and 69.2 minutes at tt,
+ss_cold and ff_hot, rise about 24 and trim 22 to 28 minutes a corner, so
+the budget is not met.
 
 The time-outs are about three times the wall times of the run of 1bd9d78 or
 more (wake 180 minutes, rise and trim 60, power and mds 30, kick and offset

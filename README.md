@@ -22,13 +22,13 @@ The table lists the blocks.
 | Block | File | Function |
 |---|---|---|
 | bias | spice/bias.spice | mirrors the 10 nA reference into the block currents, makes vcm and a comparator tail current that falls with temperature |
-| detbias | spice/detbias.spice | 20-device series replicas set vbn, vbp and vref |
+| detbias | spice/detbias.spice | 20-device series replicas set vbn, vbp and vref, with a start-up charge path switched by arst |
 | detector | spice/detector.spice | two 16-stage TMD ladders (64 transistors, 4 um by 0.5 um) with 20 fF cap_cmim coupling |
 | bbamp1 | spice/bbamp1.spice | capacitive-feedback OTA, differential in, single-ended out, gain 2 |
-| bbamp2 | spice/bbamp2.spice | band-pass stage, gain 2.85, switched-capacitor high-pass, and a replica output ref for the comparator's inn |
+| bbamp2 | spice/bbamp2.spice | band-pass stage, gain 2.85, switched-capacitor high-pass, a replica output ref for the comparator's inn, and a start-up reset of Cf released in clock-low |
 | strongarm | spice/strongarm.spice | StrongARM comparator with a current-limited tail and SR latch |
 | trimdac | spice/trimdac.spice | 6-bit binary-weighted MOS-capacitor trim on the integrating nodes |
-| trim_search | rtl/trim_search.sv | reset synchroniser, settling wait, start-up binary search, threshold adder |
+| trim_search | rtl/trim_search.sv | reset synchroniser, baseband reset output arst, 20-slot settling wait, start-up binary search, threshold adder |
 
 spice/wakerx.spice wires the blocks together. The off-chip L-match is a bench
 part (benches/match.spice), tuned once at tt with an inductor Q of 40.
