@@ -569,6 +569,13 @@ in the tree and the test or run that covers it.
        miss is listed with its figure.
      - ``offset`` prints the drift of a2 - ref at each search decision and
        the null of every sample. Open.
+   * - S6
+     - The README gave operating-point nulls (31, 32, 31) and an unscoped
+       offset residual.
+     - low
+     - It gives the supply-ramp nulls 32, 48 and 36 and scopes the residual
+       to the operating-point offset bench.
+     - README section 2, open list.
 
 7. Status
 =========

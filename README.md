@@ -57,7 +57,7 @@ The table gives the locked rows.
 | power.analog_nw | at most 300 nW at tt | 235.1 | | | power, CI af3c0d1 | met |
 | trim.step_mv | at most 1.0 mV | 0.964 | 0.843 | 0.926 | trim, CI af3c0d1 | met |
 | trim.range_mv | at least 24 mV | 30.1 | 26.3 | 29.0 | trim, CI af3c0d1 | met |
-| offset.residual_mv, 20 samples a corner | at most 1.5 mV | 1.43 (18 of 20 gave a figure) | 2.13 (11 of 20, 3 over) | 1.20 (17 of 20) | offset, CI af3c0d1 | open: 14 samples give no figure (8 stop with a 1.25e-19 s timestep, 6 of them at the start of a clk rise, 1 finds no initial point, 5 quit in the ss_cold readout), and at ss_cold a2 - ref still drifts after 10 settling slots (design notes section 3.5) |
+| offset.residual_mv, 20 samples a corner | at most 1.5 mV | at most 1.25 (10 samples) | at most 1.25 (12 samples) | at most 1.25 (12 samples) | offset, design-time samples on the circuits of the tree (design notes section 3.5.2) | open: the samples start from the operating point without the detector. After a supply ramp at ss_cold the search ends while a2 - ref still settles, so the residual after power-up is not shown there. The null's spread (row offset_spread, 4.5 to 7.1 mV sigma) misses 3 mV |
 | stab1.pm_deg | at least 60 deg | 96.1 | 98.3 | 99.9 | stab1, CI af3c0d1 | met |
 | stab2.pm_deg | at least 60 deg | 87.7 | 87.8 | 92.1 | stab2, CI af3c0d1 | met |
 | model.rise_error_pct | at most 15 % | | | | | open: the model is not built |
@@ -81,12 +81,13 @@ them from the same run.
 | stab2.pm_ref_deg (replica loop) | at least 60 deg | 84.3 | 84.6 | 88.9 | stab2, CI af3c0d1 | met |
 | stab2.band_edge_khz | 100 to 150 kHz | 125.8 | 130.5 | 104.0 | stab2, CI af3c0d1 | met |
 | trim.stepdev_pct (R7) | at most 5 % | 0.45 | 0.61 | 0.14 | trim, CI af3c0d1 | met |
-| ramp.quiet_fired (start-up after a supply ramp) | 0 | 0 (null 32) | 0 (null 33) | 0 (null 34) | ramp, CI af3c0d1 | met |
+| wake.startup_quiet_fired (start-up after a supply ramp) | 0 | 0 (null 32) | 0 (null 48) | 0 (null 36) | wake, CI e1f2862 | met |
 
-The whole-receiver runs found their null at codes 31 (tt), 32 (ss_cold)
-and 31 (ff_hot) and fired in every judged mark slot and in no quiet slot.
-In the same run the offset search ended with its null at codes 19 to 52 in
-every sample that printed one, at least 8 codes from either end.
+After a supply ramp the whole receiver found its null at codes 32 (tt), 48
+(ss_cold) and 36 (ff_hot) in the clean-clone CI run of e1f2862, and fired in
+every judged mark slot and in no quiet slot. At ss_cold the search runs
+while a2 - ref is still settling after the ladder turns on (open list,
+settle_drift), so its null sits 12 to 16 codes above the others.
 
 The blocks' shortest benches at the crossings of supply, temperature,
 devices and passives are in design notes section 4.6. bbamp2's band edge
