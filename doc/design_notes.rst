@@ -446,11 +446,20 @@ step of 3 codes moved it 0.10 mV and a step to code 0 moved it 0.2 to
 0.3 mV, so the outcome-dependent part of wakerx design review findings, G2,
 is small in this tree and the code steps are what remains.
 
-The null's standard deviation over those samples is 5.4 mV at tt, 4.5 mV at
-ss_cold and 7.1 mV at ff_hot, against the 3 mV of wakerx architecture
-(section 4.4). The spread of the rest level of a2 - ref, which is bbamp2's
-main loop against its replica with its switches, is 2.0 to 2.1 mV, so the
-comparator and the DAC carry 4.7 to 6.9 mV. With mismatch in one block
+In the clean-clone CI run of e73421e, with the seeds of the sign-off (20
+samples a corner), 59 of 60 samples gave a figure. tt sample 11 leaves
+1.91 mV (bracket 0.44 mV, drift 0.52 mV over the search), and tt sample 9
+stops with a 1.25e-19 s timestep at 125 us (section 3.2). Both repeat when
+their decks run again. The other residuals are at most 1.25, 1.15 and
+1.13 mV at tt, ss_cold and ff_hot, and the nulls lie in 14 to 47. The cause
+of the tt sample 11 residual is not traced.
+
+The null's standard deviation over the design-time samples is 5.4 mV at tt,
+4.5 mV at ss_cold and 7.1 mV at ff_hot, and over the CI samples 4.9, 5.0
+and 8.1 codes, against the 3 mV of wakerx architecture (section 4.4). The
+spread of the rest level of a2 - ref, which is bbamp2's main loop against
+its replica with its switches, is 2.0 to 2.1 mV, so the comparator and the
+DAC carry 4.7 to 6.9 mV. With mismatch in one block
 only, tt samples 1 and 2 moved the null by -3 and +1 codes (comparator), +4
 and -1 (OTAs), +2 and -4 (switched-capacitor switches) and 0 and 0 (DAC), too
 few samples for a sigma a block. Halving the comparator's share would take a

@@ -57,7 +57,7 @@ The table gives the locked rows.
 | power.analog_nw | at most 300 nW at tt | 235.1 | | | power, CI af3c0d1 | met |
 | trim.step_mv | at most 1.0 mV | 0.964 | 0.843 | 0.926 | trim, CI af3c0d1 | met |
 | trim.range_mv | at least 24 mV | 30.1 | 26.3 | 29.0 | trim, CI af3c0d1 | met |
-| offset.residual_mv, 20 samples a corner | at most 1.5 mV | at most 1.25 (10 samples) | at most 1.25 (12 samples) | at most 1.25 (12 samples) | offset, design-time samples on the circuits of the tree (design notes section 3.5.2) | open: the samples start from the operating point without the detector. After a supply ramp at ss_cold the search ends while a2 - ref still settles, so the residual after power-up is not shown there. The null's spread (row offset_spread, 4.5 to 7.1 mV sigma) misses 3 mV |
+| offset.residual_mv, 20 samples a corner | at most 1.5 mV | 1.91 (19 of 20 samples; 18 at most 1.25) | at most 1.15 | at most 1.13 | offset, CI e73421e | open: tt sample 11 misses, and tt sample 9 stops with a 1.25e-19 s timestep (design notes section 3.5.2). The samples start from the operating point without the detector. After a supply ramp at ss_cold the search ends while a2 - ref still settles, so the residual after power-up is not shown there. The null's spread (row offset_spread, 4.9 to 8.1 codes sigma) misses 3 codes |
 | stab1.pm_deg | at least 60 deg | 96.1 | 98.3 | 99.9 | stab1, CI af3c0d1 | met |
 | stab2.pm_deg | at least 60 deg | 87.7 | 87.8 | 92.1 | stab2, CI af3c0d1 | met |
 | model.rise_error_pct | at most 15 % | | | | | open: the model is not built |
