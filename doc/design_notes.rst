@@ -459,11 +459,11 @@ The null's standard deviation over the design-time samples is 5.4 mV at tt,
 and 8.1 codes, against the 3 mV of wakerx architecture (section 4.4). The
 spread of the rest level of a2 - ref, which is bbamp2's main loop against
 its replica with its switches, is 2.0 to 2.1 mV, so the comparator and the
-DAC carry 4.7 to 6.9 mV. With mismatch in one block
-only, tt samples 1 and 2 moved the null by -3 and +1 codes (comparator), +4
-and -1 (OTAs), +2 and -4 (switched-capacitor switches) and 0 and 0 (DAC), too
-few samples for a sigma a block. Halving the comparator's share would take a
-pair of about 0.88 by 22 um and latch devices of about 2 by 1 um, which was
+DAC carry 4.7 to 6.9 mV. With mismatch in one block only, tt samples 1
+and 2 moved the null by -3 and +1 codes (comparator), +4 and -1 (OTAs), +2
+and -4 (switched-capacitor switches) and 0 and 0 (DAC), too few samples
+for a sigma a block. Halving the comparator's share would take a pair of
+about 0.88 by 22 um and latch devices of about 2 by 1 um, which was
 not simulated. Row offset_spread judges the spread in codes and is on the
 open list.
 
@@ -681,6 +681,11 @@ commit e1f2862 (22 December 2026) ended SIGNOFF OPEN in 90.2 minutes on 8
 cores and about 706 run-minutes: wake 71.8, 68.1 and 69.2 minutes at tt,
 ss_cold and ff_hot, rise about 24 and trim 22 to 28 minutes a corner, so
 the budget is not met.
+The clean-clone CI run of commit 37f1f1f ended SIGNOFF OPEN in 45.0
+minutes on 8 cores and about 353 run-minutes (each run folder's file
+times): wake 34.5 to 36.2 minutes a corner, offset 137 run-minutes, rise
+40 and trim 37. The wall time meets the aim on this machine, and the
+run-minutes still miss 250.
 
 The time-outs are about three times the wall times of the run of 1bd9d78 or
 more (wake 180 minutes, rise and trim 60, power and mds 30, kick and offset
